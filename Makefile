@@ -1,0 +1,44 @@
+# SOLWAY-LADDER
+#   make        build the logic and run the whole-circuit function bench at typical
+#   make test   what CI runs: build, the measurement scripts' tests, signoff, the pending list
+#   make sim BENCH=gm CORNER=slow     one bench at one corner while designing
+SHELL  := /bin/bash
+CONFIG := signoff/solway.toml
+VENV   := build/venv
+BENCH  ?= func
+CORNER ?= tt
+
+# The command benches run `python3`: take the pinned one.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all test unit signoff pending sim venv logic clean
+
+all: venv logic
+	signoff sim $(CONFIG) func --corner tt
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+# The test-mode counter as a d_cosim library (target `logic`).
+include mk/logic.mk
+
+unit: venv
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
+
+signoff: venv logic
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+test: venv logic unit signoff pending
+
+sim: venv logic
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,154 @@
+"""Measurements on ngspice output for the SOLWAY-LADDER benches.
+
+Every function here fails (raises MeasureError) rather than return a number it could not
+establish: a missing or garbled file, a response that never crosses its level, a window that
+is not a whole number of periods. The benches turn that into a non-zero exit, so signoff sees
+a check that could not run, never a zero.
+
+Functions
+  read_columns(path, ncols)      ngspice `wrdata` text: x y [x y ...] rows, all finite
+  gain_at(freq, gain_db, f)      gain in dB at f, by interpolation in log frequency
+  cutoff(freq, gain_db, ref, drop)
+                                 first frequency above ref where the gain has fallen by drop
+                                 dB (default 3.0103) below its value at ref
+  attenuation(freq, gain_db, f, ref)
+                                 gain at ref minus gain at f, in dB
+  tone(t, v, f)                  amplitude (peak) of the component at f over the whole
+                                 window, which must hold a whole number of periods of f
+  thd(t, v, f0, harmonics)       sqrt(sum of harmonic amplitudes^2) / fundamental, percent
+  nearest_code(fc_of_code, target)
+                                 the trim code whose cutoff lies nearest the target
+"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that could not be made: the bench must fail, not print a number."""
+
+
+def read_columns(path, ncols):
+    """Rows of an ngspice `wrdata` file as an array of shape (rows, ncols)."""
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
+        if len(values) != ncols:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {ncols}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows of data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return data
+
+
+def _check_sweep(freq, gain_db):
+    freq, gain_db = np.asarray(freq, float), np.asarray(gain_db, float)
+    if freq.ndim != 1 or freq.shape != gain_db.shape or len(freq) < 2:
+        raise MeasureError("frequency and gain must be two 1-D arrays of one length, 2 or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain_db))):
+        raise MeasureError("a frequency or a gain is not finite")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    return freq, gain_db
+
+
+def gain_at(freq, gain_db, f):
+    freq, gain_db = _check_sweep(freq, gain_db)
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasureError(f"{f:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(math.log10(f), np.log10(freq), gain_db))
+
+
+def cutoff(freq, gain_db, ref=100e3, drop=3.0103):
+    """The first frequency above ref where the gain is drop dB below the gain at ref."""
+    freq, gain_db = _check_sweep(freq, gain_db)
+    level = gain_at(freq, gain_db, ref) - drop
+    logf = np.log10(freq)
+    for i in range(len(freq) - 1):
+        if freq[i + 1] <= ref:
+            continue
+        a, b = gain_db[i] - level, gain_db[i + 1] - level
+        if a >= 0 > b:
+            x = logf[i] + (logf[i + 1] - logf[i]) * a / (a - b)
+            return float(10 ** x)
+    raise MeasureError(f"the gain never falls {drop:g} dB below its value at {ref:g} Hz within the sweep")
+
+
+def attenuation(freq, gain_db, f, ref=100e3):
+    return gain_at(freq, gain_db, ref) - gain_at(freq, gain_db, f)
+
+
+def _check_wave(t, v, f):
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 16:
+        raise MeasureError("time and value must be two 1-D arrays of one length, 16 or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a time or a value is not finite")
+    step = np.diff(t)
+    if np.any(step <= 0):
+        raise MeasureError("time must rise")
+    if np.max(step) > 1.01 * np.min(step):
+        raise MeasureError("the samples are not evenly spaced (use ngspice's linearize)")
+    if f <= 0:
+        raise MeasureError("the frequency must be positive")
+    closed = (t[-1] - t[0]) * f
+    if closed >= 0.999 and abs(closed - round(closed)) <= 1e-6 * max(1.0, closed):
+        t, v = t[:-1], v[:-1]  # both ends given (as linearize writes them): drop the repeated one
+    span = (t[-1] - t[0]) + (t[1] - t[0])  # samples stand for intervals of one step
+    periods = span * f
+    if periods < 0.999 or abs(periods - round(periods)) > 1e-3 * max(1.0, periods):
+        raise MeasureError(f"the window of {span:g} s holds {periods:.4f} periods of {f:g} Hz, not a whole number")
+    if (len(t) / periods) < 8:
+        raise MeasureError(f"{len(t) / periods:.1f} samples a period of {f:g} Hz: too few")
+    return t, v
+
+
+def tone(t, v, f):
+    """Peak amplitude of the component at f; the window must be whole periods of f."""
+    t, v = _check_wave(t, v, f)
+    phase = 2 * math.pi * f * t
+    c = 2 * np.mean(v * np.cos(phase))
+    s = 2 * np.mean(v * np.sin(phase))
+    return float(math.hypot(c, s))
+
+
+def thd(t, v, f0, harmonics=9):
+    """Total harmonic distortion in percent: harmonics 2 .. harmonics+1 against the fundamental."""
+    t, v = _check_wave(t, v, f0)
+    samples_per_period = len(t) / ((t[-1] - t[0] + t[1] - t[0]) * f0)
+    if samples_per_period < 2 * (harmonics + 1) + 1:
+        raise MeasureError(f"{samples_per_period:.1f} samples a period cannot resolve harmonic {harmonics + 1}")
+    v = v - np.mean(v)
+    fundamental = tone(t, v, f0)
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    rest = math.sqrt(sum(tone(t, v, n * f0) ** 2 for n in range(2, harmonics + 2)))
+    return 100.0 * rest / fundamental
+
+
+def nearest_code(fc_of_code, target):
+    """The code whose cutoff is nearest the target; of two equally near, the lower code.
+
+    fc_of_code maps each code tried to its cutoff. A tie between two codes is resolved the
+    same way whatever the order in which they were tried.
+    """
+    if not fc_of_code:
+        raise MeasureError("no code was tried")
+    for code, fc in fc_of_code.items():
+        if not (isinstance(code, int) and math.isfinite(fc) and fc > 0):
+            raise MeasureError(f"code {code!r} has no valid cutoff ({fc!r})")
+    return min(sorted(fc_of_code), key=lambda code: abs(math.log(fc_of_code[code] / target)))

@@ -1,0 +1,118 @@
+"""trim bench (command): the trim code is chosen once per process corner, then held.
+
+1. At the corner's process and passives, 27 C and 1.2 V, search the 5-bit code whose -3 dB
+   cutoff of the whole filter lies nearest 4.3 MHz (cutoff rises with the code: bisection on
+   the first code at or above the target, then the nearer of it and the one below).
+2. Hold that code at the corner's own supply and temperature and print:
+     fc_mhz      -3 dB cutoff relative to the gain at 100 kHz
+     atten_db    gain at 100 kHz minus gain at 8.6 MHz
+     thd_pct     THD of the differential output for a 300 mVpp differential 1 MHz tone
+     fc_raw_mhz  the cutoff at the middle code 16 (untrimmed), at the corner
+   and, as extra figures, code and search_fc_mhz (the cutoff found at 27 C, 1.2 V).
+All from transistor-level simulation of solway_filter with its 2 pF loads.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
+import measure  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+
+TARGET = 4.3e6
+MIDDLE = 16
+
+AC_BODY = """
+{trim}
+vtm tm_en 0 0
+vts tm_sw 0 0
+vip sigp 0 dc {{vcm_in}} ac 0.5
+vin sign 0 dc {{vcm_in}} ac -0.5
+.control
+set num_threads=1
+set wr_singlescale
+option noinit
+ac dec 40 10k 100meg
+let gdb = vdb(outp, outn)
+wrdata {out} gdb
+.endc
+"""
+
+THD_BODY = """
+{trim}
+vtm tm_en 0 0
+vts tm_sw 0 0
+* 300 mVpp differential, 1 MHz: 75 mV peak a side, in antiphase
+vip sigp 0 dc {{vcm_in}} sin({{vcm_in}} 0.075 1meg)
+vin sign 0 dc {{vcm_in}} sin({{vcm_in}} -0.075 1meg)
+.control
+set num_threads=1
+option noinit
+tran 1n 5u 3u 1n
+linearize
+let vd = v(outp) - v(outn)
+wrdata {out} vd
+.endc
+"""
+
+
+def ac(bench, header, code, name):
+    out = os.path.join(bench.dir, f"{name}.txt")
+    body = benchlib.HARNESS + AC_BODY.format(trim=benchlib.trim_sources(code), out=out)
+    benchlib.run(bench.dir, name, benchlib.filter_deck(header, bench.netlist, body, f"trim AC, code {code}"))
+    data = measure.read_columns(out, 2)
+    return data[:, 0], data[:, 1]
+
+
+def cutoff_at(bench, header, code, name):
+    freq, gain = ac(bench, header, code, name)
+    return measure.cutoff(freq, gain)
+
+
+def search(bench):
+    header = benchlib.header_at(bench.header, temp=27, vdd=1.2)
+    tried = {}
+
+    def fc(code):
+        if code not in tried:
+            tried[code] = cutoff_at(bench, header, code, f"search_code{code}")
+        return tried[code]
+
+    low, high = 0, 31
+    if fc(high) < TARGET:
+        return high, tried
+    if fc(low) >= TARGET:
+        return low, tried
+    while high - low > 1:  # invariant: fc(low) < TARGET <= fc(high)
+        middle = (low + high) // 2
+        if fc(middle) >= TARGET:
+            high = middle
+        else:
+            low = middle
+    return measure.nearest_code({low: fc(low), high: fc(high)}, TARGET), tried
+
+
+def body():
+    bench = benchlib.Signoff()
+    code, tried = search(bench)
+    freq, gain = ac(bench, bench.header, code, "corner_ac")
+    fc = measure.cutoff(freq, gain)
+    atten = measure.attenuation(freq, gain, 8.6e6)
+    raw = cutoff_at(bench, bench.header, MIDDLE, "corner_raw")
+    out = os.path.join(bench.dir, "thd.txt")
+    deck = benchlib.HARNESS + THD_BODY.format(trim=benchlib.trim_sources(code), out=out)
+    benchlib.run(bench.dir, "thd", benchlib.filter_deck(bench.header, bench.netlist, deck, f"trim THD, code {code}"))
+    data = measure.read_columns(out, 2)
+    thd = measure.thd(data[:, 0], data[:, 1], 1e6)
+    print(f"searched codes (27 C, 1.2 V): " + ", ".join(f"{c}: {f / 1e6:.4f} MHz" for c, f in sorted(tried.items())))
+    print(f"code = {code}")
+    print(f"search_fc_mhz = {tried[code] / 1e6:.6g}")
+    print(f"fc_mhz = {fc / 1e6:.6g}")
+    print(f"atten_db = {atten:.6g}")
+    print(f"thd_pct = {thd:.6g}")
+    print(f"fc_raw_mhz = {raw / 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    benchlib.main(body)

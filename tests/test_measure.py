@@ -1,0 +1,147 @@
+"""Short tests of scripts/measure.py: known answers, both orders of a pick, bad input."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def butterworth_db(freq, fc, order=5, dc_db=-6.0206):
+    return dc_db - 10 * np.log10(1 + (freq / fc) ** (2 * order))
+
+
+def sweep():
+    return np.logspace(4, 8, 801)
+
+
+def test_cutoff_of_fifth_order_butterworth():
+    f = sweep()
+    fc = measure.cutoff(f, butterworth_db(f, 4.3e6))
+    assert fc == pytest.approx(4.3e6, rel=2e-3)
+
+
+def test_cutoff_of_one_pole_lowpass_catches_factor_of_two():
+    f = sweep()
+    gain = -10 * np.log10(1 + (f / 1e6) ** 2)
+    fc = measure.cutoff(f, gain)
+    # relative to the gain at 100 kHz (-0.043 dB): 1 + x^2 = 2 * (1 + 0.1^2)
+    assert fc == pytest.approx(1e6 * math.sqrt(1.02), rel=2e-3)
+    assert not fc == pytest.approx(2e6, rel=0.2)
+
+
+def test_attenuation_at_twice_cutoff_is_30_1_db():
+    f = sweep()
+    gain = butterworth_db(f, 4.3e6)
+    assert measure.attenuation(f, gain, 8.6e6) == pytest.approx(10 * math.log10(1 + 2**10), abs=0.05)
+    # sign: attenuation is positive for a low-pass, negative for a high-pass
+    assert measure.attenuation(f, -gain, 8.6e6) < 0
+
+
+def test_cutoff_needs_a_falling_response():
+    f = sweep()
+    with pytest.raises(MeasureError):
+        measure.cutoff(f, np.zeros_like(f))
+    with pytest.raises(MeasureError):
+        measure.cutoff(f, 10 * np.log10(1 + (f / 1e6) ** 2))  # a rising response
+
+
+def test_sweep_input_checks():
+    f = sweep()
+    with pytest.raises(MeasureError):
+        measure.cutoff(f[::-1], butterworth_db(f, 4.3e6)[::-1])
+    with pytest.raises(MeasureError):
+        measure.gain_at(f, butterworth_db(f, 4.3e6), 1e9)
+    gain = butterworth_db(f, 4.3e6)
+    gain[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.cutoff(f, gain)
+
+
+def sampled(f0, periods, per_period, parts):
+    n = periods * per_period
+    t = np.arange(n) / (f0 * per_period)
+    v = sum(a * np.sin(2 * math.pi * k * f0 * t + k * 0.3) for k, a in parts)
+    return t, v
+
+
+def test_tone_amplitude_known():
+    t, v = sampled(1e6, 2, 256, [(1, 0.15), (16, 0.02)])
+    assert measure.tone(t, v, 1e6) == pytest.approx(0.15, rel=1e-6)
+    assert measure.tone(t, v, 16e6) == pytest.approx(0.02, rel=1e-6)
+
+
+def test_thd_known_answer():
+    t, v = sampled(1e6, 2, 512, [(1, 0.3), (2, 0.0015), (3, 0.003)])
+    expected = 100 * math.hypot(0.0015, 0.003) / 0.3  # 1.118 %
+    assert measure.thd(t, v + 0.26, 1e6) == pytest.approx(expected, rel=1e-4)
+
+
+def test_thd_of_pure_tone_is_zero():
+    t, v = sampled(1e6, 1, 512, [(1, 0.3)])
+    assert measure.thd(t, v, 1e6) < 1e-6
+
+
+def test_window_with_both_ends_as_linearize_writes_it():
+    t, v = sampled(1e6, 2, 256, [(1, 0.15), (3, 0.0015)])
+    step = t[1] - t[0]
+    t = np.append(t, t[-1] + step)
+    v = np.append(v, v[0])
+    assert measure.thd(t, v, 1e6) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_window_must_be_whole_periods():
+    t, v = sampled(1e6, 2, 256, [(1, 0.15)])
+    with pytest.raises(MeasureError):
+        measure.thd(t[:-40], v[:-40], 1e6)
+
+
+def test_uneven_samples_fail():
+    t, v = sampled(1e6, 2, 256, [(1, 0.15)])
+    t = t.copy()
+    t[5] += 0.3 * (t[1] - t[0])
+    with pytest.raises(MeasureError):
+        measure.tone(t, v, 1e6)
+
+
+def test_too_few_samples_for_harmonics():
+    t, v = sampled(1e6, 2, 12, [(1, 0.15)])
+    with pytest.raises(MeasureError):
+        measure.thd(t, v, 1e6, harmonics=9)
+
+
+def test_nearest_code_both_orders():
+    assert measure.nearest_code({15: 4.20e6, 16: 4.35e6}, 4.3e6) == 16
+    assert measure.nearest_code({16: 4.35e6, 15: 4.20e6}, 4.3e6) == 16
+    assert measure.nearest_code({20: 4.25e6, 21: 4.40e6}, 4.3e6) == 20
+    assert measure.nearest_code({21: 4.40e6, 20: 4.25e6}, 4.3e6) == 20
+
+
+def test_nearest_code_bad_input():
+    with pytest.raises(MeasureError):
+        measure.nearest_code({}, 4.3e6)
+    with pytest.raises(MeasureError):
+        measure.nearest_code({16: float("nan")}, 4.3e6)
+
+
+def test_read_columns_good_and_bad(tmp_path):
+    good = os.path.join(CASES, "wrdata_ac.txt")
+    data = measure.read_columns(good, 2)
+    assert data.shape == (5, 2)
+    with pytest.raises(MeasureError):
+        measure.read_columns(good, 4)
+    with pytest.raises(MeasureError):
+        measure.read_columns(os.path.join(CASES, "wrdata_garbled.txt"), 2)
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(tmp_path / "absent.txt"), 2)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(empty), 2)
