@@ -1,0 +1,146 @@
+"""cmfb bench (command): the common-mode loops of the five integrator nodes, in the whole filter.
+
+At node k the top (solway_core) ties cmo and cmi of every transconductor driving the node into
+one net cmk: one common-mode loop a node. The cell passes common mode on (per side
+K(2 Vsd1 + dVc) against K dVc differential) and crossing a pair does not invert it, so
+neighbouring nodes form a common-mode loop of their own: each loop is therefore measured in the
+complete filter (solway_filter: bias_gen, the replica, solway_core with every neighbour, the
+muxes, neg_gm off, the comparator and the output buffer into its 2 pF loads; trim code 16).
+
+1. Loop gains (loopgain.py, double injection): each cmk is broken in turn inside xdut.xcore,
+   side A the cmo pins (the CMFB amplifiers' outputs and the net's wire load), side B the cmi
+   pins (the gates of the X sinks), with the other four loops closed. Prints `pm_deg = X` for
+   each node (cm1 .. cm5) and, as extra figures, f_cross_mhz_cmK. Joint modes, all five broken
+   and driven together (exact for an eigenvector of the coupling, a look otherwise):
+   pm_same_deg (all in one sign) and pm_alt_deg (alternating signs), with their crossovers,
+   printed only where loopgain.py can decide a margin (the reason goes to stderr otherwise):
+   a look, judged by no row.
+2. Common-mode step on the whole filter: the input common mode steps by +20 mV (1 ns edges,
+   through the 100 ohm source resistors) at 1 us; over the next 2 us, for each node the common
+   mode's deviation from its final value: cm_step_ring_pct (largest excursion opposite to the
+   first, over the first, in percent, worst node) and cm_step_settle_ns (time after the step
+   when every node's common mode is last more than 0.2 mV from its final value).
+Any failed run, or a margin that can't be decided, exits non-zero with nothing printed.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
+import loopgain  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+from loopgain import Break, LoopError, Mode  # noqa: E402
+
+NODES = [1, 2, 3, 4, 5]
+CORE = "xdut.xcore"
+
+STATIC = """
+{trim}
+vtm tm_en 0 0
+vts tm_sw 0 0
+"""
+
+
+def on_cmi(element, model, index):
+    """Side B of a cmk break: the cmi pin (index 5) of each transconductor."""
+    return model == "transconductor" and index == 5
+
+
+BREAKS = [Break(f"cm{k}", CORE, f"cm{k}", on_cmi) for k in NODES]
+MODES = [Mode("same", {f"cm{k}": 1 for k in NODES}),
+         Mode("alt", {f"cm{k}": (1 if k % 2 else -1) for k in NODES})]
+
+
+def loop_deck(bench):
+    body = benchlib.HARNESS + STATIC.format(trim=benchlib.trim_sources(16)) + \
+        "vip sigp 0 dc {vcm_in}\nvin sign 0 dc {vcm_in}\n"
+    return benchlib.filter_deck(bench.header, bench.netlist, body, "cmfb bench: common-mode loops")
+
+
+STEP_BODY = """
+vip sigp 0 dc {{vcm_in}} pwl(0 {{vcm_in}} 1u {{vcm_in}} 1.001u {{vcm_in+0.02}})
+vin sign 0 dc {{vcm_in}} pwl(0 {{vcm_in}} 1u {{vcm_in}} 1.001u {{vcm_in+0.02}})
+.control
+set num_threads=1
+tran 0.5n 3u 0.5u 0.5n
+linearize
+{lets}
+wrdata {out} {vecs}
+.endc
+"""
+
+
+def step_figures(t, cms, t_step=1e-6):
+    """(ring %, settle ns) of node common modes cms (rows) after a step at t_step; see the doc."""
+    t = np.asarray(t, float)
+    cms = np.atleast_2d(np.asarray(cms, float))
+    if t.ndim != 1 or cms.shape[1] != len(t) or len(t) < 100:
+        raise BenchError("the step waveform is garbled or too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(cms))):
+        raise BenchError("the step waveform holds a value that is not finite")
+    after = t >= t_step
+    if after.sum() < 50 or (~after).sum() < 2:
+        raise BenchError("the step waveform does not span the step")
+    ring, settle = 0.0, 0.0
+    for cm in cms:
+        e = cm[after] - np.mean(cm[after][-max(10, after.sum() // 20):])
+        ta = t[after]
+        first = e[np.argmax(np.abs(e))]
+        if abs(first) < 1e-4:
+            raise BenchError("a node's common mode did not move at the step: nothing to judge")
+        opposite = -e * np.sign(first)
+        ring = max(ring, 100.0 * max(0.0, float(np.max(opposite))) / abs(first))
+        out = np.nonzero(np.abs(e) > 2e-4)[0]
+        if len(out):
+            if out[-1] == len(e) - 1:
+                raise BenchError("a node's common mode has not settled by the end of the run")
+            settle = max(settle, float(ta[out[-1] + 1] - t_step))
+    return ring, settle * 1e9
+
+
+def step(bench):
+    names = [f"cm{k}" for k in NODES]
+    lets = "\n".join(f"let {n} = (v(xdut.xcore.n{k}p) + v(xdut.xcore.n{k}n)) / 2" for n, k in zip(names, NODES))
+    out = "cmstep.txt"
+    body = benchlib.HARNESS + STATIC.format(trim=benchlib.trim_sources(16)) + \
+        STEP_BODY.format(lets=lets, out=out, vecs=" ".join(names))
+    deck = benchlib.filter_deck(bench.header, bench.netlist, body, "cmfb bench: common-mode step")
+    benchlib.run(bench.dir, "cmstep", deck)
+    path = os.path.join(bench.dir, out)
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise BenchError(f"{path}: expected {2 * len(names)} columns")
+    return step_figures(data[:, 0], data[:, 1::2].T)
+
+
+def body():
+    bench = benchlib.Signoff()
+    try:
+        res = loopgain.analyse(loop_deck(bench), BREAKS, bench.dir, label="cmloops", fstart=1e4, fstop=3e9,
+                               points=25, modes=MODES, runner=loopgain.run_ngspice, strict=False)
+        loopgain.worst([res[b.name] for b in BREAKS])  # every node must have a margin
+    except LoopError as error:
+        raise BenchError(str(error)) from None
+    ring, settle = step(bench)
+    for k in NODES:
+        r = res[f"cm{k}"]
+        print(f"pm_deg = {r.pm_deg:.2f}")
+        print(f"f_cross_mhz_cm{k} = {r.f_cross / 1e6:.4g}")
+    for name in ("same", "alt"):
+        if res[name].error:
+            print(f"cmfb: joint mode '{name}' has no margin: {res[name].error}", file=sys.stderr)
+            continue
+        print(f"pm_{name}_deg = {res[name].pm_deg:.2f}")
+        print(f"f_cross_mhz_{name} = {res[name].f_cross / 1e6:.4g}")
+    print(f"cm_step_ring_pct = {ring:.3g}")
+    print(f"cm_step_settle_ns = {settle:.4g}")
+
+
+if __name__ == "__main__":
+    benchlib.main(body)

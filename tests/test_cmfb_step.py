@@ -1,0 +1,74 @@
+"""Tests of the common-mode step figures of scripts/cmfb.py and the deck helpers of
+scripts/loops_cascode.py: known waveforms, worst node in both orders, garbled input."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
+import cmfb  # noqa: E402
+import loops_cascode  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+from loopgain import LoopError  # noqa: E402
+
+T = np.arange(0, 3e-6, 0.5e-9)
+STEP = 1e-6
+
+
+def settling(amp, tau, ring=0.0, f=0.0):
+    """Common mode 0.26 V, after the step a deviation amp*exp(-t/tau)*cos(2 pi f t) decaying to 0."""
+    dt = np.clip(T - STEP, 0, None)
+    e = amp * np.exp(-dt / tau) * (np.cos(2 * np.pi * f * dt) if f else 1.0)
+    return 0.26 + np.where(T >= STEP, e, 0.0)
+
+
+def test_plain_decay_has_no_ring_and_known_settling():
+    # 2 mV decaying with tau = 50 ns falls to 0.2 mV at t = tau ln(10) = 115.1 ns
+    ring, settle = cmfb.step_figures(T, [settling(2e-3, 50e-9)])
+    assert ring == 0.0
+    assert abs(settle - 115.1) < 1.5
+
+
+def test_ringing_overshoot_known():
+    # cos at 10 MHz decaying with tau = 100 ns: the first opposite peak (t = 50 ns) is exp(-0.5)
+    ring, _ = cmfb.step_figures(T, [settling(3e-3, 100e-9, f=10e6)])
+    assert abs(ring - 100 * np.exp(-0.5)) < 1.5
+
+
+def test_worst_node_in_both_orders():
+    quiet, ringing = settling(2e-3, 50e-9), settling(3e-3, 100e-9, f=10e6)
+    a = cmfb.step_figures(T, [quiet, ringing])
+    b = cmfb.step_figures(T, [ringing, quiet])
+    assert a == b
+    assert a[0] > 50 and a[1] > cmfb.step_figures(T, [quiet])[1]
+
+
+def test_garbled_or_unjudgeable_waveforms_fail():
+    with pytest.raises(BenchError):
+        cmfb.step_figures(T[:50], [settling(2e-3, 50e-9)[:50]])
+    bad = settling(2e-3, 50e-9)
+    bad[3000] = np.nan
+    with pytest.raises(BenchError):
+        cmfb.step_figures(T, [bad])
+    with pytest.raises(BenchError, match="did not move"):
+        cmfb.step_figures(T, [np.full_like(T, 0.26)])
+    with pytest.raises(BenchError, match="not settled"):
+        cmfb.step_figures(T, [settling(2e-3, 10e-6, f=10e6)])  # still ringing at the end
+
+
+def test_gm_deck_parts(tmp_path):
+    circuit, search = loops_cascode.gm_parts()
+    assert "xdut " in circuit and ".control" not in circuit and "repeat 12" in search
+    fixed = loops_cascode.with_rails(circuit, 0.8, 0.1)
+    assert "vc2 vc2 0 0.900000" in fixed and "vx vx 0 0.720000" in fixed
+    quiet = loops_cascode.silenced(fixed)
+    assert "ac 1" not in quiet
+    broken = tmp_path / "gm.sp"
+    broken.write_text("title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(LoopError, match="bias search"):
+        loops_cascode.gm_parts(str(broken))
+    with pytest.raises(LoopError, match="cannot read"):
+        loops_cascode.gm_parts(str(tmp_path / "missing.sp"))
