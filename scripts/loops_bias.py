@@ -1,0 +1,170 @@
+"""The loops of bias_gen and of the replica: loop gain and phase margin, in the whole filter.
+
+bias_gen holds three feedback loops and the replica transconductor one more:
+  bias_servo   the servo: replica -> rppd load -> difference-difference amplifier -> common-
+               source stage (Miller) -> vc2 pass device -> vc2 -> replica. Broken at the pass
+               device's gate (pg2): side A is the common-source stage's output with the Miller
+               capacitor, side B the pass device's gate.
+  bias_vc1     the vc1 regulator: OTA -> vc1 pass device -> vc1 -> OTA. Broken at the pass
+               device's gate (pg1).
+  bias_ref     the reference current: OTA -> M_P -> R_ref -> OTA. Broken at M_P's gate (o0).
+  replica_cm   the replica's own common-mode loop (its cmo and cmi tied on rep_cm in the top),
+               broken at its cmi pin; the cmfb bench covers the five integrator nodes only.
+Each is measured in the whole filter (top/solway_filter.spice with the cells as signoff gives
+them), all other loops closed, by double injection (loopgain.py), at trim codes 0 and 31, the
+two ends: the operating point of the servo's pass device moves with the code (dVc grows with k).
+
+Interface (for scripts/loops.py):
+    cases(header_path, netlist_path, workdir) -> [(name, pm_deg, f_cross_hz), ...]
+        names NAME_cCODE, e.g. "bias_servo_c31"; raises loopgain.LoopError when a run fails or
+        a margin can't be decided (see loopgain.py), so the caller exits non-zero.
+Run alone (by signoff as a command bench, or by hand with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set) it prints `pm_deg = X` for each loop, with `f_cross_mhz_NAME` beside it.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loopgain  # noqa: E402
+from loopgain import Break, LoopError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOPS = ("top/solway_core.spice", "top/solway_filter.spice")
+CODES = (0, 31)
+
+BREAKS = [
+    Break("bias_servo", "xdut.xbias", "pg2", [("xmp2", 1)]),
+    Break("bias_vc1", "xdut.xbias", "pg1", [("xmp1", 1)]),
+    Break("bias_ref", "xdut.xbias", "o0", [("xmp", 1)]),
+    Break("replica_cm", "xdut", "rep_cm", [("xrep", 5)]),
+]
+
+
+def trim_lines(code):
+    """Static trim pins from the supply (trim4 = MSB)."""
+    if not isinstance(code, int) or not 0 <= code <= 31:
+        raise LoopError(f"trim code {code!r} outside 0..31")
+    return "\n".join(f"vtrim{b} trim{b} 0 {{vdd*{(code >> b) & 1}}}" for b in range(5))
+
+
+def deck(header, netlist_path, code, ramp=False):
+    """The whole filter in normal mode at a trim code, inputs at 0.26 V through 100 ohm, no analysis.
+
+    ramp: the supply and the input common mode rise from 0 in 2 us, as in benches/startup.sp
+    (for the start-up transient), else they are DC.
+    """
+    includes = "\n".join(f".include {os.path.join(ROOT, top)}" for top in TOPS)
+    supply = "pwl(0 0 2u {vdd})" if ramp else "{vdd}"
+    incm = "pwl(0 0 2u 0.26)" if ramp else "0.26"
+    return f"""* loops_bias: bias_gen and replica loops, trim code {code}
+{header}
+* convergence aids: a 1 Tohm shunt at every node and gmin 1e-11; without them the operating
+* point at slow (codes 16 and 31) did not converge
+.option rshunt=1e12 gmin=1e-11
+.include {netlist_path}
+{includes}
+vsup vdd 0 {supply}
+xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 tm_en tm_sw osc vdd 0 solway_filter
+rsp inp sigp 100
+rsn inn sign 100
+vsp sigp 0 {incm}
+vsn sign 0 {incm}
+xcloadp outp 0 cap_cmim w=36.4u l=36.4u
+xcloadn outn 0 cap_cmim w=36.4u l=36.4u
+vtme tm_en 0 0
+vtms tm_sw 0 0
+{trim_lines(code)}
+"""
+
+
+def read_last_point(path):
+    """{vector name: value} of the last point of an ngspice ASCII raw file (real data)."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise LoopError(f"cannot read {path}: {error}") from None
+    try:
+        nvars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(nvars)]
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise LoopError(f"{path}: not an ngspice ASCII raw file") from None
+    tokens = " ".join(lines[values:]).split()
+    if npts < 1 or len(tokens) != npts * (nvars + 1):
+        raise LoopError(f"{path}: {len(tokens)} numbers for {npts} points of {nvars} vectors")
+    last = tokens[-(nvars + 1):]
+    try:
+        if int(last[0]) != npts - 1:
+            raise ValueError
+        numbers = [float(x) for x in last[1:]]
+    except ValueError:
+        raise LoopError(f"{path}: garbled last point") from None
+    return dict(zip(names, numbers))
+
+
+def started_nodeset(header, netlist_path, code, workdir):
+    """.nodeset lines for every plain node, from the end of a start-up transient (uic, 25 us).
+
+    At slow the operating point alone can land on a collapsed state of the ladder (rails off, all
+    common modes at 0 V) that the circuit does not reach from power-up; the loops are measured
+    about the state that the start-up reaches. Nodes of the broken nets are left out.
+    """
+    label = f"bias_start_c{code}"
+    raw = f"{label}.raw"
+    text = deck(header, netlist_path, code, ramp=True) + f"""
+.control
+set num_threads=1
+set filetype=ascii
+tran 20n 25u 24.9u uic
+write {raw}
+.endc
+.end
+"""
+    loopgain.run_ngspice(workdir, label, text)
+    last = read_last_point(os.path.join(workdir, raw))
+    need = ["v(xdut.vc1)", "v(xdut.vc2)"]
+    if any(n not in last for n in need) or last["v(xdut.vc2)"] - last["v(xdut.vc1)"] < 0.02:
+        raise LoopError(f"code {code}: the start-up transient did not bring up the rails (see {label}.log)")
+    broken = {f"v({b.path}.{b.net})".replace("v(.", "v(") for b in BREAKS}
+    lines = []
+    for name, value in last.items():
+        if not name.startswith("v(") or "#" in name or name in broken or name == "v(time)":
+            continue
+        lines.append(f".nodeset {name}={value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def cases(header_path, netlist_path, workdir, codes=CODES):
+    with open(header_path) as stream:
+        header = stream.read()
+    found = []
+    for code in codes:
+        nodeset = started_nodeset(header, netlist_path, code, workdir)
+        results = loopgain.analyse(deck(header, netlist_path, code) + nodeset, BREAKS, workdir,
+                                   label=f"bias_loops_c{code}", fstart=1e3, fstop=1e9, points=10)
+        found += [(f"{b.name}_c{code}", results[b.name].pm_deg, results[b.name].f_cross) for b in BREAKS]
+    return found
+
+
+def main():
+    missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(n)]
+    if missing:
+        print(f"loops_bias: {', '.join(missing)} unset", file=sys.stderr)
+        return 1
+    try:
+        found = cases(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    except (LoopError, OSError) as error:
+        print(f"loops_bias failed: {error}", file=sys.stderr)
+        return 1
+    for name, pm, fc in found:
+        print(f"pm_deg = {pm:.2f}")
+        print(f"f_cross_mhz_{name} = {fc / 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
