@@ -18,6 +18,9 @@ Functions
   thd(t, v, f0, harmonics)       sqrt(sum of harmonic amplitudes^2) / fundamental, percent
   nearest_code(fc_of_code, target)
                                  the trim code whose cutoff lies nearest the target
+  search_code(fc, target, middle, max_runs)
+                                 that code, found with few calls of fc(code) on a cutoff that
+                                 rises with the code
 """
 
 import math
@@ -152,3 +155,42 @@ def nearest_code(fc_of_code, target):
         if not (isinstance(code, int) and math.isfinite(fc) and fc > 0):
             raise MeasureError(f"code {code!r} has no valid cutoff ({fc!r})")
     return min(sorted(fc_of_code), key=lambda code: abs(math.log(fc_of_code[code] / target)))
+
+
+def search_code(fc, target, middle=16, max_runs=12, codes=32, up_step=1.0177, down_step=1.0226):
+    """The code in 0..codes-1 whose cutoff fc(code) lies nearest target; fc rises with the code.
+
+    A first guess from fc(middle) and the nominal geometric steps of the trim (up_step above
+    the middle code, down_step below); then single steps until two neighbours bracket the
+    target; then the nearer of them. fc is called at most max_runs times (each call is a
+    simulation); more, or a cutoff that falls with the code, raises MeasureError.
+    """
+    seen = {}
+
+    def at(code):
+        if code not in seen:
+            if len(seen) >= max_runs:
+                raise MeasureError(f"no bracket of {target:g} after {max_runs} runs: {sorted(seen.items())}")
+            value = fc(code)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise MeasureError(f"code {code} gave no cutoff ({value!r})")
+            seen[code] = float(value)
+            ordered = [seen[c] for c in sorted(seen)]
+            if any(b < a for a, b in zip(ordered, ordered[1:])):
+                raise MeasureError(f"the cutoff falls as the code rises: {sorted(seen.items())}")
+        return seen[code]
+
+    ratio = target / at(middle)
+    step = math.log(up_step if ratio > 1 else down_step)
+    code = min(codes - 1, max(0, middle + round(math.log(ratio) / step)))
+    while True:
+        if at(code) >= target:
+            if code == 0:
+                return 0
+            if at(code - 1) < target:
+                return nearest_code({code - 1: at(code - 1), code: at(code)}, target)
+            code -= 1
+        else:
+            if code == codes - 1:
+                return code
+            code += 1

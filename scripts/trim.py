@@ -1,8 +1,9 @@
 """trim bench (command): the trim code is chosen once per process corner, then held.
 
 1. At the corner's process and passives, 27 C and 1.2 V, search the 5-bit code whose -3 dB
-   cutoff of the whole filter lies nearest 4.3 MHz (cutoff rises with the code: bisection on
-   the first code at or above the target, then the nearer of it and the one below).
+   cutoff of the whole filter lies nearest 4.3 MHz (the cutoff rises with the code: a first
+   guess from the middle code's cutoff, then single steps until two neighbours bracket the
+   target, then the nearer of the two).
 2. Hold that code at the corner's own supply and temperature and print:
      fc_mhz      -3 dB cutoff relative to the gain at 100 kHz
      atten_db    gain at 100 kHz minus gain at 8.6 MHz
@@ -22,6 +23,7 @@ from benchlib import BenchError  # noqa: E402
 
 TARGET = 4.3e6
 MIDDLE = 16
+MAX_RUNS = 12
 
 AC_BODY = """
 {trim}
@@ -71,26 +73,15 @@ def cutoff_at(bench, header, code, name):
 
 
 def search(bench):
+    """The code nearest TARGET at 27 C and 1.2 V (measure.search_code), and every code tried."""
     header = benchlib.header_at(bench.header, temp=27, vdd=1.2)
     tried = {}
 
     def fc(code):
-        if code not in tried:
-            tried[code] = cutoff_at(bench, header, code, f"search_code{code}")
+        tried[code] = cutoff_at(bench, header, code, f"search_code{code}")
         return tried[code]
 
-    low, high = 0, 31
-    if fc(high) < TARGET:
-        return high, tried
-    if fc(low) >= TARGET:
-        return low, tried
-    while high - low > 1:  # invariant: fc(low) < TARGET <= fc(high)
-        middle = (low + high) // 2
-        if fc(middle) >= TARGET:
-            high = middle
-        else:
-            low = middle
-    return measure.nearest_code({low: fc(low), high: fc(high)}, TARGET), tried
+    return measure.search_code(fc, TARGET, MIDDLE, MAX_RUNS), tried
 
 
 def body():

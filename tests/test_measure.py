@@ -145,3 +145,48 @@ def test_read_columns_good_and_bad(tmp_path):
     empty.write_text("")
     with pytest.raises(MeasureError):
         measure.read_columns(str(empty), 2)
+
+
+def trim_curve(k16_fc, up=1.0177, down=1.0226):
+    """Cutoff against code for a geometric trim: fc(16) = k16_fc."""
+    return lambda code: k16_fc * (up ** (code - 16) if code >= 16 else down ** (code - 16))
+
+
+def test_search_code_known_answers():
+    calls = []
+
+    def counted(curve):
+        def fc(code):
+            calls.append(code)
+            return curve(code)
+        return fc
+
+    # untrimmed 4.675 MHz (the tt figure): 4.3/4.675 -> about 3.7 steps of 2.26 % down
+    curve = trim_curve(4.675e6)
+    code = measure.search_code(counted(curve), 4.3e6)
+    best = min(range(32), key=lambda c: abs(math.log(curve(c) / 4.3e6)))
+    assert code == best == 12
+    assert len(calls) <= 5
+    # slow: untrimmed 3.6 MHz -> code above 16
+    curve = trim_curve(3.6e6)
+    assert measure.search_code(curve, 4.3e6) == min(range(32), key=lambda c: abs(math.log(curve(c) / 4.3e6)))
+
+
+def test_search_code_ends_of_range():
+    assert measure.search_code(trim_curve(2.0e6), 4.3e6) == 31
+    assert measure.search_code(trim_curve(9.0e6), 4.3e6) == 0
+
+
+def test_search_code_guess_off_by_several_steps():
+    # real steps 1 %, the search assumes ~2 %: it must still walk to the bracket
+    curve = lambda code: 4.0e6 * 1.01 ** (code - 16)
+    assert measure.search_code(curve, 4.3e6) == min(range(32), key=lambda c: abs(math.log(curve(c) / 4.3e6)))
+
+
+def test_search_code_failures():
+    with pytest.raises(MeasureError):  # a cutoff that falls with the code
+        measure.search_code(lambda code: 5e6 - 0.1e6 * code, 4.3e6)
+    with pytest.raises(MeasureError):  # too many runs
+        measure.search_code(lambda code: 4.0e6 * 1.001 ** (code - 16), 4.3e6, max_runs=4)
+    with pytest.raises(MeasureError):  # a dead filter gives no cutoff
+        measure.search_code(lambda code: float("nan"), 4.3e6)
