@@ -134,6 +134,16 @@ def need(found, name):
     return found[name]
 
 
+def check_live(found, gain_db, what, tolerance=0.1, least_gain_db=-20.0):
+    """The operating point must be the live one: node 1's common mode within tolerance of vcm
+    (n1cm_v, vcm_v printed by the deck) and a passband gain above least_gain_db. A dead DC
+    state of the filter (seen at slow: every node near 0 V) must fail the run, not give figures."""
+    cm, vcm = need(found, "n1cm_v"), need(found, "vcm_v")
+    if abs(cm - vcm) > tolerance or not gain_db > least_gain_db:
+        raise BenchError(f"{what}: not the live operating point (node 1 common mode {cm:.3f} V, vcm {vcm:.3f} V, "
+                         f"gain {gain_db:.1f} dB)")
+
+
 def main(body):
     """Run a bench's body; any BenchError becomes a message on stderr and exit code 1."""
     try:

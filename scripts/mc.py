@@ -31,9 +31,11 @@ set num_threads=1
 op
 let off = v(outp) - v(outn)
 print off
+let n1cm_v = (v(xdut.xcore.n1p) + v(xdut.xcore.n1n))/2
+let vcm_v = v(xdut.vcm)
+print n1cm_v vcm_v
 ac lin 1 1meg 1meg
-let g1 = vdb(outp, outn)
-let g1m = g1[0]
+let g1m = vdb(outp, outn)
 print g1m
 .endc
 """
@@ -59,6 +61,7 @@ def sample(bench, header, name):
     text = benchlib.run(bench.dir, name, benchlib.filter_deck(header, bench.netlist, body, f"mc {name}"))
     found = benchlib.values(text)
     gain, offset = benchlib.need(found, "g1m"), benchlib.need(found, "off")
+    benchlib.check_live(found, gain, f"mc {name}")
     if "Transient op finished" in text or "transient op" in text.lower():
         body = benchlib.HARNESS + TRAN.format(trim=benchlib.trim_sources(CODE))
         text = benchlib.run(bench.dir, name + "_tran", benchlib.filter_deck(header, bench.netlist, body, f"mc {name} offset"))

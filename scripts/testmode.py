@@ -62,6 +62,7 @@ LOGIC_SRC = [os.path.join(benchlib.ROOT, "rtl", name) for name in ("tm_counter.s
 T_EN = 2e-6          # test enable
 T_STOP = 60e-6       # the counter's valid rises ~53.3 us after tm_en: 55.3 us
 STEP = 2e-9          # linearised output step (~116 samples a period at 4.3 MHz)
+TMAX = 10e-9         # largest internal step (~23 a period; edges and breakpoints refine it)
 NOISE_DT = 20e-9     # PWL noise sample spacing (white to ~10 MHz, above fc)
 NOISE_SEED = 20260   # fixed seed of the injected noise
 SETTLE_SPAN = 20e-6  # settled amplitude: median envelope over the last 20 us
@@ -158,7 +159,7 @@ rsw sw_drv tm_sw 1k
 .save v({n1}p) v({n1}n) v(osc) v(tm_en) v(valid) v(xdut.vcm) {bits_save}
 .control
 set num_threads=1
-tran {step} {t_stop}
+tran {step} {t_stop} 0 {tmax}
 {bits_meas}
 let n1cm_t = (v({n1}p) + v({n1}n))/2
 meas tran n1cm_v find n1cm_t at={t_check}
@@ -265,7 +266,7 @@ def transient(bench, code, i_n):
     body = TRAN_BODY.format(trim=benchlib.trim_sources(code), t_en=f"{T_EN:.6g}", t_en1=f"{T_EN + 1e-9:.6g}",
                             vhalf=f"{bench.vdd / 2:.6g}", vsup=f"{bench.vdd:.6g}", so=logic_library(),
                             noise=noise, n1=N1, bits_save=bits_save, bits_meas=bits_meas,
-                            t_stop=f"{T_STOP:.6g}", step=f"{STEP:.6g}", t_check=f"{T_EN - 0.1e-6:.6g}", out=out)
+                            t_stop=f"{T_STOP:.6g}", step=f"{STEP:.6g}", tmax=f"{TMAX:.6g}", t_check=f"{T_EN - 0.1e-6:.6g}", out=out)
     text = benchlib.run(bench.dir, "tran", deck(bench, bench.header, body, "testmode transient with the counter"))
     check_op(text, "transient, normal mode just before tm_en")
     data = measure.read_columns(out, 8)

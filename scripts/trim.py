@@ -35,6 +35,10 @@ vin sign 0 dc {{vcm_in}} ac -0.5
 set num_threads=1
 set wr_singlescale
 option noinit
+op
+let n1cm_v = (v(xdut.xcore.n1p) + v(xdut.xcore.n1n))/2
+let vcm_v = v(xdut.vcm)
+print n1cm_v vcm_v
 ac dec 40 10k 100meg
 let gdb = vdb(outp, outn)
 wrdata {out} gdb
@@ -62,8 +66,9 @@ wrdata {out} vd
 def ac(bench, header, code, name):
     out = os.path.join(bench.dir, f"{name}.txt")
     body = benchlib.HARNESS + AC_BODY.format(trim=benchlib.trim_sources(code), out=out)
-    benchlib.run(bench.dir, name, benchlib.filter_deck(header, bench.netlist, body, f"trim AC, code {code}"))
+    text = benchlib.run(bench.dir, name, benchlib.filter_deck(header, bench.netlist, body, f"trim AC, code {code}"))
     data = measure.read_columns(out, 2)
+    benchlib.check_live(benchlib.values(text), measure.gain_at(data[:, 0], data[:, 1], 100e3), f"trim {name}")
     return data[:, 0], data[:, 1]
 
 

@@ -81,3 +81,14 @@ def test_signoff_environment_must_be_given(tmp_path):
     header.write_text(HEADER)
     with pytest.raises(BenchError):  # the netlist is missing
         benchlib.Signoff({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "none"), "SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_check_live():
+    live = {"n1cm_v": 0.27, "vcm_v": 0.27}
+    benchlib.check_live(live, -7.0, "live")
+    with pytest.raises(BenchError):
+        benchlib.check_live({"n1cm_v": 0.01, "vcm_v": 0.243}, -7.0, "dead common mode")
+    with pytest.raises(BenchError):
+        benchlib.check_live(live, -297.0, "dead gain")
+    with pytest.raises(BenchError):
+        benchlib.check_live({"vcm_v": 0.27}, -7.0, "nothing printed")
