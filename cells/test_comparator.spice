@@ -21,7 +21,7 @@
 .subckt test_comparator inp inn out vbn vbp vdd vss
 
 * --- tail: 8 x the vbp reference (W/L = 16/1 against 2/1) ---
-XMT t vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMT t vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 * --- input pair: W/L = 4/0.5, ~4 uA each, weak to moderate inversion; L = 0.5 um for match ---
 XM1 a inp t vdd sg13_lv_pmos w=4u l=0.5u
 XM2 b inn t vdd sg13_lv_pmos w=4u l=0.5u

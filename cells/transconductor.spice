@@ -43,8 +43,9 @@
 * Why the large sinks sit at the X nodes: the output common mode is only ~0.26 V, where an NMOS
 * current source of the full cell current has an output conductance of 20-40 uS (measured
 * here, W=10u L=1..4u at 46 uA), comparable with G = 50 uS. The cell's DC current is steered at
-* X (0.75 V, room for saturation); the output nodes carry only ~10 uA, through self-cascode
-* sinks (fixed and trim), whose conductance is ~1 uS at 0.26 V.
+* X (0.75 V, room for saturation); the output nodes carry only ~16 uA (tt), through self-cascode
+* sinks (fixed and trim). The cascodes' current must stay well above the signal current (+-7.5 uA
+* a side in the input cell at 300 mVpp): the X sinks take only what that leaves.
 
 .subckt transconductor inp inn outp outn cmo cmi vc1 vc2 vcm vx vbn vbo vbp vdd vss
 
@@ -62,29 +63,40 @@ XM2b x2 inp vc2 vc2 sg13_lv_pmos w=5.4u l=0.5u ng=2
 XMLa x1 cml vss vss sg13_lv_nmos w=2.2u l=0.3u
 XMLb x2 cml vss vss sg13_lv_nmos w=2.2u l=0.3u
 * 1.1/0.3 against the 0.5/0.3 diode: ~20 uA at tt, ~80% of the cell's common-mode gm.
-XMFa x1 ffd vss vss sg13_lv_nmos w=1.1u l=0.3u
-XMFb x2 ffd vss vss sg13_lv_nmos w=1.1u l=0.3u
+XMFa x1 ffd yfa vss sg13_lv_nmos w=1.1u l=0.3u
+XMFb x2 ffd yfb vss sg13_lv_nmos w=1.1u l=0.3u
+* limiters: 40 x the vbn reference (40/1, ng = 4), ~40 uA each, in triode at the ~20 uA of
+* normal operation (~10 mV across). Unbounded, the feedforward held a second, dead operating
+* point: nodes at 0 V open the sense devices, the X sinks pull X below vx, the cascodes shut
+* and the outputs stay at 0 V (found by .op at slow, code 22; notes/failures.md).
+XMFLa yfa vbn vss vss sg13_lv_nmos w=40u l=1u ng=4
+XMFLb yfb vbn vss vss sg13_lv_nmos w=40u l=1u ng=4
 * feedforward sense: 1.25/0.5 saturated at Vov1 ~ 0.19 V, ~4 uA each (gm ~ 2I/Vov1).
 XFSp ffd inp vc1 vc2 sg13_lv_pmos w=1.25u l=0.5u
 XFSn ffd inn vc1 vc2 sg13_lv_pmos w=1.25u l=0.5u
 XFD ffd ffd vss vss sg13_lv_nmos w=0.5u l=0.3u
 
 * --- regulated cascodes: PMOS in their own n-well tied to X ---
-* W/L = 4/0.3: ~10 uA, moderate inversion, gate ~0.3-0.4 V below X (R5 headroom).
-XMCa outp g1 x1 x1 sg13_lv_pmos w=4u l=0.3u
-XMCb outn g2 x2 x2 sg13_lv_pmos w=4u l=0.3u
+* W/L = 8/0.3 (ng = 2): ~16 uA at tt (+-7.5 uA of signal), moderate inversion, gate ~0.3-0.4 V
+* below X (R5 headroom). 4/0.3 at this current put the amplifier's output device XNOa 3 mV into
+* triode at slow_hot (gm bench sat margin -3.2 mV); at 8/0.3 it keeps 74 mV.
+XMCa outp g1 x1 x1 sg13_lv_pmos w=8u l=0.3u ng=2
+XMCb outn g2 x2 x2 sg13_lv_pmos w=8u l=0.3u ng=2
 
-* --- output sinks: fixed self-cascode (2 x vbo, 2 uA) and the shared loop's trim sink ---
-* bottom long (triode), top wide: output conductance ~1 uS at 0.26 V.
-XMOa1 so1 vbo vss vss sg13_lv_nmos w=0.8u l=2u
-XMOa2 outp vbo so1 vss sg13_lv_nmos w=8u l=0.5u
-XMOb1 so2 vbo vss vss sg13_lv_nmos w=0.8u l=2u
-XMOb2 outn vbo so2 vss sg13_lv_nmos w=8u l=0.5u
-* trim: self-cascode 2/2 + 8/0.5 gated by cmi, ~7 uA at tt (0 to ~15 uA as the integrator needs).
-XMSa1 ss1 cmi vss vss sg13_lv_nmos w=2u l=2u
-XMSa2 outp cmi ss1 vss sg13_lv_nmos w=8u l=0.5u
-XMSb1 ss2 cmi vss vss sg13_lv_nmos w=2u l=2u
-XMSb2 outn cmi ss2 vss sg13_lv_nmos w=8u l=0.5u
+* --- output sinks: fixed self-cascode (4 x vbo, 4 uA) and the shared loop's trim sink ---
+* bottom long (triode), top wide. Together they carry the cascode's current, which the X side
+* sets (cell current less the X sinks); XKX below raised it by ~5 uA a side, so both sinks grew.
+* fixed: 4 x the vbo diode (1.6/2 + 16/0.5, ng = 2), ~4 uA at tt.
+XMOa1 so1 vbo vss vss sg13_lv_nmos w=1.6u l=2u
+XMOa2 outp vbo so1 vss sg13_lv_nmos w=16u l=0.5u ng=2
+XMOb1 so2 vbo vss vss sg13_lv_nmos w=1.6u l=2u
+XMOb2 outn vbo so2 vss sg13_lv_nmos w=16u l=0.5u ng=2
+* trim: self-cascode 3/2 + 12/0.5 (ng = 2) gated by cmi, 1.5 x the first cut's 2/2 + 8/0.5 so that
+* the larger cascode current leaves cmi near its former level (~12 uA at tt, ~6 uA at slow).
+XMSa1 ss1 cmi vss vss sg13_lv_nmos w=3u l=2u
+XMSa2 outp cmi ss1 vss sg13_lv_nmos w=12u l=0.5u ng=2
+XMSb1 ss2 cmi vss vss sg13_lv_nmos w=3u l=2u
+XMSb2 outn cmi ss2 vss sg13_lv_nmos w=12u l=0.5u ng=2
 
 * --- regulated-cascode amplifier for x1 (current-mirror OTA, R5) ---
 * NMOS pair X vs vx, W/L = 2/0.5 at 1.5 uA each (weak inversion, gm ~ 40 uS).
@@ -128,8 +140,16 @@ XKRn2 cml vcm tn tn sg13_lv_pmos w=5u l=0.5u
 * into 0.4 pF (16.25 um square MIM, bottom plate on vss).
 XKI cmo vbn vss vss sg13_lv_nmos w=0.67u l=1u
 XCI cmo vss cap_cmim w=16.25u l=16.25u
-* local diode 0.6/0.3 at ~3.3 uA.
+* local diode 0.6/0.3 at ~2.3 uA (the KR2 halves' ~3.3 uA less XKX's 1 uA).
 XKL cml cml vss vss sg13_lv_nmos w=0.6u l=0.3u
+* offload sink: 1 x the vbn reference (1/1) takes ~1 uA of the KR2 current past the cml diode, so
+* the X sinks XMLa/b carry ~30% less quiescent current (15.4 -> ~11 uA a side at slow) and the
+* cascodes ~4 uA more (5.0 -> 8.7 uA at slow, against +-8 uA of signal current in the input cell:
+* 9% THD at slow before, cascode cut off at the signal peaks). Its high output resistance takes no
+* signal current, so the local loop's gain is unchanged; the sense pairs stay balanced (skewing
+* them for the same effect made a 2f common mode four times larger: 'Transconductor linearity
+* (THD) attempts', item 4).
+XKX cml vbn vss vss sg13_lv_nmos w=1u l=1u
 
 * --- regulated-cascode loops' dominant pole: 20 fF MIM (3.6 um square) on each amplifier output
 * (crossover ~150 MHz and PM ~56 deg without it; ~67 MHz and ~72 deg with it, loops bench) ---

@@ -82,10 +82,11 @@ def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
 
 
-def filter_deck(header, netlist, body, title="solway_filter bench"):
-    """A whole deck: header, the cells, the levels above, then the bench's own lines."""
+def filter_deck(header, netlist, body, title="solway_filter bench", nodeset=""):
+    """A whole deck: header, the cells, the levels above, .nodeset lines if any, then the
+    bench's own lines."""
     includes = "\n".join(f".include {os.path.join(ROOT, top)}" for top in TOPS)
-    return f"* {title}\n{header}\n.include {netlist}\n{includes}\n{body}\n.end\n"
+    return f"* {title}\n{header}\n.include {netlist}\n{includes}\n{nodeset}{body}\n.end\n"
 
 
 # The whole filter as the benches drive it: supply from {vdd}; inputs through 100 ohm a side
@@ -100,6 +101,110 @@ rsn inn sign 100
 xcloadp outp 0 cap_cmim w=36.4u l=36.4u
 xcloadn outn 0 cap_cmim w=36.4u l=36.4u
 """
+
+
+# Power-up of the whole filter as the startup bench drives it (supply 0 to vdd in 2 us through
+# 1 ohm, the input common mode ramping with it through 100 ohm a side, 2 pF loads, trim pins
+# through 1 kohm from the supply, test pins low): the state the circuit reaches from power-up.
+POWER_UP = """
+vramp vsrc 0 pwl(0 0 2u {{vdd}})
+rsrc vsrc vdd 1
+vcmi cmi 0 pwl(0 0 2u 0.26)
+rsp inp cmi 100
+rsn inn cmi 100
+xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 tm_en tm_sw osc vdd 0 solway_filter
+xcloadp outp 0 cap_cmim w=36.4u l=36.4u
+xcloadn outn 0 cap_cmim w=36.4u l=36.4u
+{trim}
+vtm tm_en 0 0
+vts tm_sw 0 0
+.control
+set num_threads=1
+set filetype=ascii
+tran 10n {t_end} {t_save} {tmax} uic
+write {raw}
+.endc
+"""
+# The power-up runs 13 us past the 2 us ramp: the startup bench's 1 % settling takes 6-17 us after
+# the ramp over the corners, and the state reached is only the .op's starting guess (the .op then
+# solves exactly about it), so it need not have settled to 1 %.
+POWER_UP_END = 15e-6
+# The largest step is given (by default ngspice would take (tstop - tstart)/50, 2 ns here, and
+# the run ~4 times as long): 5 ns; with 10 ns, as in the startup bench, half the mismatch samples
+# at slow stopped with "timestep too small" at ~11 us (a node's common mode falling from 0.7 V,
+# the cascodes of a cell beside it shut). Where 5 ns stops so, once more with 2 ns.
+POWER_UP_TMAX = (5e-9, 2e-9)
+
+
+def read_last_point(path):
+    """{vector name: value} of the last point of an ngspice ASCII raw file (real data)."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    try:
+        nvars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(nvars)]
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ngspice ASCII raw file") from None
+    tokens = " ".join(lines[values:]).split()
+    if npts < 1 or len(tokens) != npts * (nvars + 1):
+        raise BenchError(f"{path}: {len(tokens)} numbers for {npts} points of {nvars} vectors")
+    last = tokens[-(nvars + 1):]
+    try:
+        if int(last[0]) != npts - 1:
+            raise ValueError
+        numbers = [float(x) for x in last[1:]]
+    except ValueError:
+        raise BenchError(f"{path}: garbled last point") from None
+    return dict(zip(names, numbers))
+
+
+def nodeset_lines(last, vcm_tolerance=0.1):
+    """.nodeset lines for every plain node voltage of a run's last point, after checking that
+    the point is the working state: rails up (vc2 - vc1 > 20 mV) and node 1's common mode
+    within vcm_tolerance of vcm."""
+    need = ["v(xdut.vc1)", "v(xdut.vc2)", "v(xdut.vcm)", "v(xdut.xcore.n1p)", "v(xdut.xcore.n1n)"]
+    missing = [n for n in need if n not in last]
+    if missing:
+        raise BenchError(f"the power-up run gave no {', '.join(missing)}")
+    n1cm = (last["v(xdut.xcore.n1p)"] + last["v(xdut.xcore.n1n)"]) / 2
+    if last["v(xdut.vc2)"] - last["v(xdut.vc1)"] < 0.02 or abs(n1cm - last["v(xdut.vcm)"]) > vcm_tolerance:
+        raise BenchError(f"power-up did not reach the working state (vc1 {last['v(xdut.vc1)']:.3f} V, "
+                         f"vc2 {last['v(xdut.vc2)']:.3f} V, node 1 common mode {n1cm:.3f} V, "
+                         f"vcm {last['v(xdut.vcm)']:.3f} V)")
+    # the filter's own nodes only (the power-up deck's sources differ from a bench's), and no
+    # device-internal nodes (their names carry '#')
+    lines = [f".nodeset {name}={value:.6g}" for name, value in last.items()
+             if name.startswith("v(xdut.") and "#" not in name]
+    return "\n".join(lines) + "\n"
+
+
+def power_up_nodeset(folder, header, netlist, code, name="power_up"):
+    """.nodeset lines from the end of a power-up transient (uic) of the whole filter at a trim
+    code: where the filter has more than one DC solution (latched common-mode states were seen
+    at slow with mismatch: n1, n3, n5 high and n2, n4 at 0 V), an .op guided by these finds
+    the one that power-up reaches."""
+    raw = f"{name}.raw"
+    if not 0 <= code <= 31:
+        raise BenchError(f"trim code {code} outside 0..31")
+    # trim pins through 1 kohm from the ramping supply or ground, as in the startup bench
+    pins = "\n".join(f"rt{bit} trim{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(5))
+    for k, tmax in enumerate(POWER_UP_TMAX):
+        body = POWER_UP.format(trim=pins, t_end=f"{POWER_UP_END:.6g}", t_save=f"{POWER_UP_END - 0.1e-6:.6g}",
+                               tmax=f"{tmax:.6g}", raw=raw)
+        try:
+            run(folder, name, filter_deck(header, netlist, body, f"power-up, code {code}"))
+            break
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or k == len(POWER_UP_TMAX) - 1:
+                raise
+            print(f"{name}: {error}; once more with a largest step of {POWER_UP_TMAX[k + 1]:g} s", file=sys.stderr)
+    return nodeset_lines(read_last_point(os.path.join(folder, raw)))
 
 
 def run(folder, name, deck, may_fail=()):
@@ -142,6 +247,29 @@ def check_live(found, gain_db, what, tolerance=0.1, least_gain_db=-20.0):
     if abs(cm - vcm) > tolerance or not gain_db > least_gain_db:
         raise BenchError(f"{what}: not the live operating point (node 1 common mode {cm:.3f} V, vcm {vcm:.3f} V, "
                          f"gain {gain_db:.1f} dB)")
+
+
+def bench_power_up(bench):
+    """The corner's power-up .nodeset lines (power_up_nodeset at code 16), once a bench run."""
+    if getattr(bench, "power_up", None) is None:
+        bench.power_up = power_up_nodeset(bench.dir, bench.header, bench.netlist, 16)
+    return bench.power_up
+
+
+def live_run(bench, name, make_deck, judge, plain_first=True):
+    """Run make_deck(nodeset) and judge(text) the result (check_live and the like, raising
+    BenchError on a latched or dead operating point). plain_first: first with no .nodeset, and
+    only if that run fails (an .op that ngspice could not find) or its operating point is not
+    the working one, once more from the state that power-up reaches at the corner
+    (bench_power_up); the log says so. Otherwise from the power-up state at once. Returns
+    judge's value."""
+    if plain_first:
+        try:
+            return judge(run(bench.dir, name, make_deck("")))
+        except BenchError as error:   # a failed .op ("timestep too small") or a latched one
+            print(f"{name}: {error}; repeated from the power-up state", file=sys.stderr)
+    text = run(bench.dir, name + "_pu", make_deck(bench_power_up(bench)))
+    return judge(text)
 
 
 def main(body):

@@ -23,6 +23,7 @@ SIGNOFF_DIR set) it prints `pm_deg = X` for each loop, with `f_cross_mhz_NAME` b
 """
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -109,6 +110,11 @@ def read_last_point(path):
 def started_nodeset(header, netlist_path, code, workdir):
     """.nodeset lines for every plain node, from the end of a start-up transient (uic, 25 us).
 
+    The largest step is given (20 ns, the print step): left out, ngspice takes (tstop - tstart)/50
+    = 2 ns from the saved window (24.9-25 us) for the whole transient, ten times the steps. Both
+    gave the same margins to 0.1 deg at tt and slow, code 0; at fast, code 31 (the cells' common
+    mode out of range there) the 2 ns run ended latched and the 20 ns run did not, both failing.
+
     At slow the operating point alone can land on a collapsed state of the ladder (rails off, all
     common modes at 0 V) that the circuit does not reach from power-up; the loops are measured
     about the state that the start-up reaches. Nodes of the broken nets are left out.
@@ -119,7 +125,7 @@ def started_nodeset(header, netlist_path, code, workdir):
 .control
 set num_threads=1
 set filetype=ascii
-tran 20n 25u 24.9u uic
+tran 20n 25u 24.9u 20n uic
 write {raw}
 .endc
 .end
@@ -138,15 +144,57 @@ write {raw}
     return "\n".join(lines) + "\n"
 
 
-def cases(header_path, netlist_path, workdir, codes=CODES):
+def replica_ratio(header, netlist_path, code, nodeset, workdir):
+    """Vd/V0 of the replica at a code: its differential output over its differential input, at
+    the operating point found from the start-up state (the servo sets Vd = k(code) V0)."""
+    text = deck(header, netlist_path, code) + nodeset + """
+.control
+set num_threads=1
+op
+let vd_v0 = (v(xdut.rout_p) - v(xdut.rout_n)) / (v(xdut.rin_p) - v(xdut.rin_n))
+print vd_v0
+.endc
+.end
+"""
+    log = loopgain.run_ngspice(workdir, f"bias_ratio_c{code}", text)
+    found = re.findall(r"(?m)^vd_v0\s*=\s*([-+0-9.eE]+)\s*$", log)
+    if len(found) != 1:
+        raise LoopError(f"code {code}: the ratio run printed no single vd_v0 (see bias_ratio_c{code}.log)")
+    return float(found[0])
+
+
+def trim_span(ratios):
+    """k(0) and k(31) from {code: Vd/V0}: k(c) = ratio(c) / ratio(16) (second review, case 4:
+    the trim must span k(0) <= 0.70 and k(31) >= 1.30 around code 16)."""
+    try:
+        r0, r16, r31 = ratios[0], ratios[16], ratios[31]
+    except KeyError as error:
+        raise LoopError(f"no Vd/V0 at code {error}") from None
+    if not all(isinstance(r, float) and r > 0 for r in (r0, r16, r31)):
+        raise LoopError(f"Vd/V0 not positive: {r0!r}, {r16!r}, {r31!r}")
+    return r0 / r16, r31 / r16
+
+
+def cases(header_path, netlist_path, workdir, codes=CODES, span=None):
+    """Loop cases at each code; if span is a dict, it receives k0 and k31 (trim_span) from the
+    replica's Vd/V0 at codes 0, 16 and 31."""
     with open(header_path) as stream:
         header = stream.read()
     found = []
+    ratios = {}
     for code in codes:
         nodeset = started_nodeset(header, netlist_path, code, workdir)
+        if span is not None:
+            ratios[code] = replica_ratio(header, netlist_path, code, nodeset, workdir)
         results = loopgain.analyse(deck(header, netlist_path, code) + nodeset, BREAKS, workdir,
                                    label=f"bias_loops_c{code}", fstart=1e3, fstop=1e9, points=10)
         found += [(f"{b.name}_c{code}", results[b.name].pm_deg, results[b.name].f_cross) for b in BREAKS]
+    if span is not None:
+        if 16 not in ratios:
+            ratios[16] = replica_ratio(header, netlist_path, 16, started_nodeset(header, netlist_path, 16, workdir),
+                                       workdir)
+        span["k0"], span["k31"] = trim_span(ratios)
+        span["ratio16"] = ratios[16]
     return found
 
 

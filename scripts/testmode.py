@@ -17,7 +17,8 @@ common mode vcm_in, 2 pF loads), at the corner that signoff gives ($SIGNOFF_HEAD
    .noise run in test mode with neg_gm off gives the differential noise density at n1 around
    fc; divided by |Z| at n1 (from the AC run of step 3) it is the equivalent noise current
    density at n1, i_n. The transient injects a white current of that density between n1n and
-   n1p as a seeded PWL (independent normal samples every NOISE_DT, linear between them:
+   n1p as a seeded piecewise-linear wave (a behavioural source, pwl of time; independent
+   normal samples every NOISE_DT, linear between them:
    one-sided density 2 sigma^2 NOISE_DT at low frequency, so sigma = i_n / sqrt(2 NOISE_DT)).
    noise_uv is the rms differential voltage at n1 that this noise makes in test mode with
    neg_gm off (.noise, integrated from 1 to 20 MHz): "the rms of the injected noise".
@@ -38,6 +39,8 @@ common mode vcm_in, 2 pF loads), at the corner that signoff gives ($SIGNOFF_HEAD
    Extra figures: amp_mv (settled amplitude a side = peak differential / 2), code, fosc_mhz
    (osc's rising edges over the counting window), code_err (code - 32 x fosc_mhz, R8: +-1),
    trim_code, fc_mhz and the figures of steps 2-4.
+A static run whose operating point fails that check is repeated once from the state that
+power-up reaches at the corner (benchlib.live_run); the transient always starts from it.
 Any failed simulation, or a measurement that cannot be made from a run that should give one,
 exits non-zero (benchlib.main).
 """
@@ -159,6 +162,10 @@ rsw sw_drv tm_sw 1k
 .save v({n1}p) v({n1}n) v(osc) v(tm_en) v(valid) v(xdut.vcm) {bits_save}
 .control
 set num_threads=1
+* KLU and reltol 1e-3 for this transient only (R10's time budget): 2.0 times faster than the
+* default sparse solver at reltol 1e-4 on an 8 us cut of this deck (tt); the code is checked
+* against osc's own frequency in the same run (code_err) and the ratio's window is +-4 %
+option klu reltol=1e-3
 tran {step} {t_stop} 0 {tmax}
 {bits_meas}
 let n1cm_t = (v({n1}p) + v({n1}n))/2
@@ -182,8 +189,17 @@ def logic_library():
     return LOGIC_SO
 
 
-def deck(bench, header, body, title):
-    return benchlib.filter_deck(header, bench.netlist, benchlib.HARNESS + body, title)
+def deck(bench, header, body, title, nodeset=""):
+    return benchlib.filter_deck(header, bench.netlist, benchlib.HARNESS + body, title, nodeset)
+
+
+def static_run(bench, name, body, title, what):
+    """One run whose operating point must pass check_op: if it does not, once more from the
+    power-up state (benchlib.live_run). Returns the log."""
+    def judge(text):
+        check_op(text, what)
+        return text
+    return benchlib.live_run(bench, name, lambda nodeset: deck(bench, bench.header, body, title, nodeset), judge)
 
 
 def check_op(text, what):
@@ -199,8 +215,7 @@ def check_op(text, what):
 def n1_capacitance(bench, code, mode):
     body = CAP_BODY.format(trim=benchlib.trim_sources(code), en=mode, sw=mode, n1=N1)
     name = f"cap_mode{mode}"
-    text = benchlib.run(bench.dir, name, deck(bench, bench.header, body, f"testmode n1 admittance, mode {mode}"))
-    check_op(text, f"n1 admittance, mode {mode}")
+    text = static_run(bench, name, body, f"testmode n1 admittance, mode {mode}", f"n1 admittance, mode {mode}")
     value = benchlib.need(benchlib.values(text), "cn1")
     if not (math.isfinite(value) and value > 0):
         raise BenchError(f"n1 capacitance {value!r} in mode {mode} is not a positive number")
@@ -212,8 +227,7 @@ def resonance(bench, code, en, fc):
     out = os.path.join(bench.dir, f"loss_en{en}.txt")
     body = LOSS_BODY.format(trim=benchlib.trim_sources(code), en=en, sw=1, n1=N1,
                             f1=f"{0.7 * fc:.6g}", f2=f"{1.3 * fc:.6g}", out=out)
-    text = benchlib.run(bench.dir, f"loss_en{en}", deck(bench, bench.header, body, f"testmode n1 admittance, tm_en {en}"))
-    check_op(text, f"resonance, tm_en {en}")
+    static_run(bench, f"loss_en{en}", body, f"testmode n1 admittance, tm_en {en}", f"resonance, tm_en {en}")
     data = measure.read_columns(out, 4)
     freq, yr, yi, zm = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     for i in range(len(freq) - 1):
@@ -227,8 +241,7 @@ def noise_current(bench, code, fc, freq_z, zmag):
     """(i_n in A/sqrt(Hz) at n1 around fc, rms differential noise voltage at n1, tm_en 0)."""
     out = os.path.join(bench.dir, "noise.txt")
     body = NOISE_BODY.format(trim=benchlib.trim_sources(code), n1=N1, out=out)
-    text = benchlib.run(bench.dir, "noise", deck(bench, bench.header, body, "testmode n1 noise, neg_gm off"))
-    check_op(text, "noise, test mode, neg_gm off")
+    static_run(bench, "noise", body, "testmode n1 noise, neg_gm off", "noise, test mode, neg_gm off")
     data = measure.read_columns(out, 2)
     freq, dens = data[:, 0], data[:, 1]
     # integrated here (trapezoid of the density squared): ngspice's onoise_total was seen nan
@@ -247,14 +260,18 @@ def noise_current(bench, code, fc, freq_z, zmag):
 
 
 def noise_source(i_n, t_stop):
-    """The seeded PWL current between n1n and n1p: white, density i_n, to t_stop."""
+    """The seeded PWL current between n1n and n1p: white, density i_n, to t_stop.
+
+    A behavioural current source whose value is pwl(time, ...): the same piecewise-linear
+    wave as a PWL source's, but without a breakpoint at each sample (with them, 50 a
+    microsecond, the transient took ~1.3 times as long)."""
     rng = np.random.default_rng(NOISE_SEED)
     count = int(math.ceil(t_stop / NOISE_DT)) + 1
     sigma = i_n / math.sqrt(2 * NOISE_DT)
     samples = rng.standard_normal(count) * sigma
-    lines = [f"inoise {N1}n {N1}p pwl("]
-    lines += [f"+ {k * NOISE_DT:.6e} {samples[k]:.6e}" for k in range(count)]
-    lines.append("+ )")
+    pairs = [f"{k * NOISE_DT:.6e}, {samples[k]:.6e}" for k in range(count)]
+    lines = [f"binoise {N1}n {N1}p i = pwl(time,"]
+    lines += ["+ " + ", ".join(pairs[k:k + 8]) + ("," if k + 8 < count else ")") for k in range(0, count, 8)]
     return "\n".join(lines), float(np.std(samples))
 
 
@@ -267,8 +284,15 @@ def transient(bench, code, i_n):
                             vhalf=f"{bench.vdd / 2:.6g}", vsup=f"{bench.vdd:.6g}", so=logic_library(),
                             noise=noise, n1=N1, bits_save=bits_save, bits_meas=bits_meas,
                             t_stop=f"{T_STOP:.6g}", step=f"{STEP:.6g}", tmax=f"{TMAX:.6g}", t_check=f"{T_EN - 0.1e-6:.6g}", out=out)
-    text = benchlib.run(bench.dir, "tran", deck(bench, bench.header, body, "testmode transient with the counter"))
-    check_op(text, "transient, normal mode just before tm_en")
+    # always from the power-up state (a 20 us start-up transient, ~1 min): at slow the plain
+    # operating point of this deck failed ("timestep too small" in ngspice's transient fallback),
+    # and a latched one would only show after the whole 60 us run
+    def judge(text):
+        check_op(text, "transient, normal mode just before tm_en")
+        return text
+    text = benchlib.live_run(bench, "tran", lambda nodeset: deck(bench, bench.header, body,
+                                                                 "testmode transient with the counter", nodeset),
+                             judge, plain_first=False)
     data = measure.read_columns(out, 8)
     return text, data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 

@@ -10,7 +10,9 @@
      thd_pct     THD of the differential output for a 300 mVpp differential 1 MHz tone
      fc_raw_mhz  the cutoff at the middle code 16 (untrimmed), at the corner
    and, as extra figures, code and search_fc_mhz (the cutoff found at 27 C, 1.2 V).
-All from transistor-level simulation of solway_filter with its 2 pF loads.
+All from transistor-level simulation of solway_filter with its 2 pF loads. An AC run whose
+operating point is not the working one (benchlib.check_live) is repeated once from the state
+that power-up reaches at the corner (benchlib.live_run); the THD transient then starts from it.
 """
 
 import os
@@ -64,12 +66,20 @@ wrdata {out} vd
 
 
 def ac(bench, header, code, name):
+    """(freq, gain in dB) of the whole filter at a code; the operating point must be the working
+    one (benchlib.live_run: else once more from the power-up state)."""
     out = os.path.join(bench.dir, f"{name}.txt")
     body = benchlib.HARNESS + AC_BODY.format(trim=benchlib.trim_sources(code), out=out)
-    text = benchlib.run(bench.dir, name, benchlib.filter_deck(header, bench.netlist, body, f"trim AC, code {code}"))
-    data = measure.read_columns(out, 2)
-    benchlib.check_live(benchlib.values(text), measure.gain_at(data[:, 0], data[:, 1], 100e3), f"trim {name}")
-    return data[:, 0], data[:, 1]
+
+    def make(nodeset):
+        return benchlib.filter_deck(header, bench.netlist, body, f"trim AC, code {code}", nodeset)
+
+    def judge(text):
+        data = measure.read_columns(out, 2)
+        benchlib.check_live(benchlib.values(text), measure.gain_at(data[:, 0], data[:, 1], 100e3), f"trim {name}")
+        return data[:, 0], data[:, 1]
+
+    return benchlib.live_run(bench, name, make, judge)
 
 
 def cutoff_at(bench, header, code, name):
@@ -98,7 +108,9 @@ def body():
     raw = cutoff_at(bench, bench.header, MIDDLE, "corner_raw")
     out = os.path.join(bench.dir, "thd.txt")
     deck = benchlib.HARNESS + THD_BODY.format(trim=benchlib.trim_sources(code), out=out)
-    benchlib.run(bench.dir, "thd", benchlib.filter_deck(bench.header, bench.netlist, deck, f"trim THD, code {code}"))
+    # from the power-up state where an AC run needed it (its operating point starts the transient)
+    benchlib.run(bench.dir, "thd", benchlib.filter_deck(bench.header, bench.netlist, deck, f"trim THD, code {code}",
+                                                        getattr(bench, "power_up", None) or ""))
     data = measure.read_columns(out, 2)
     thd = measure.thd(data[:, 0], data[:, 1], 1e6)
     print(f"searched codes (27 C, 1.2 V): " + ", ".join(f"{c}: {f / 1e6:.4f} MHz" for c, f in sorted(tried.items())))

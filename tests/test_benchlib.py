@@ -92,3 +92,113 @@ def test_check_live():
         benchlib.check_live(live, -297.0, "dead gain")
     with pytest.raises(BenchError):
         benchlib.check_live({"vcm_v": 0.27}, -7.0, "nothing printed")
+
+
+# --- power-up state (.nodeset from the last point of a start-up transient) ---
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_last_point_of_a_raw_file():
+    last = benchlib.read_last_point(os.path.join(CASES, "power_up_raw_live.txt"))
+    assert last["v(xdut.vc2)"] == pytest.approx(0.9477)   # the last point, not the first (0.948)
+    assert last["v(xdut.xcore.n1p)"] == pytest.approx(0.2791)
+
+
+def test_nodeset_of_the_working_state():
+    text = benchlib.nodeset_lines(benchlib.read_last_point(os.path.join(CASES, "power_up_raw_live.txt")))
+    lines = text.splitlines()
+    assert ".nodeset v(xdut.vc1)=0.8373" in lines
+    assert ".nodeset v(xdut.xcore.n1n)=0.2789" in lines
+    # neither the deck's own sources' nodes nor device-internal nodes
+    assert not any("cmi" in line or "#" in line for line in lines)
+    assert len(lines) == 5
+
+
+def test_latched_power_up_fails():
+    with pytest.raises(BenchError, match="working state"):
+        benchlib.nodeset_lines(benchlib.read_last_point(os.path.join(CASES, "power_up_raw_latched.txt")))
+
+
+def test_rails_down_fail():
+    last = benchlib.read_last_point(os.path.join(CASES, "power_up_raw_live.txt"))
+    last["v(xdut.vc2)"] = last["v(xdut.vc1)"] + 0.01   # dVc 10 mV: the servo never came up
+    with pytest.raises(BenchError):
+        benchlib.nodeset_lines(last)
+
+
+def test_missing_vector_fails():
+    last = benchlib.read_last_point(os.path.join(CASES, "power_up_raw_live.txt"))
+    del last["v(xdut.vcm)"]
+    with pytest.raises(BenchError, match="vcm"):
+        benchlib.nodeset_lines(last)
+
+
+def test_truncated_or_missing_raw_fails(tmp_path):
+    with pytest.raises(BenchError):
+        benchlib.read_last_point(os.path.join(CASES, "power_up_raw_truncated.txt"))
+    with pytest.raises(BenchError):
+        benchlib.read_last_point(str(tmp_path / "none.raw"))
+
+
+class FakeBench:
+    dir = "."
+    header = "* h"
+    netlist = "cells.spice"
+
+
+def test_live_run_repeats_from_power_up_only_when_latched(monkeypatch):
+    decks = []
+    monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): decks.append((name, deck)) or deck)
+    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args: ".nodeset v(xdut.vcm)=0.27\n")
+
+    def judge(text):
+        if ".nodeset" not in text:
+            raise BenchError("latched")
+        return "live"
+
+    bench = FakeBench()
+    assert benchlib.live_run(bench, "ac", lambda nodeset: nodeset + "deck", judge) == "live"
+    assert [name for name, _ in decks] == ["ac", "ac_pu"]
+    # a working first run is not repeated
+    decks.clear()
+    assert benchlib.live_run(FakeBench(), "ac", lambda nodeset: "deck", lambda text: "plain") == "plain"
+    assert [name for name, _ in decks] == ["ac"]
+    # latched both ways: the failure stands
+    with pytest.raises(BenchError):
+        benchlib.live_run(FakeBench(), "ac", lambda nodeset: "deck", judge)
+
+
+def test_power_up_retries_a_stalled_run_with_a_smaller_step(monkeypatch):
+    decks = []
+
+    def fake_run(folder, name, deck, may_fail=()):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise BenchError("ngspice, deck x.sp: doAnalyses: TRAN:  Timestep too small; time = 1.1e-05")
+        return ""
+
+    monkeypatch.setattr(benchlib, "run", fake_run)
+    live = dict(LIVE_POINT)
+    monkeypatch.setattr(benchlib, "read_last_point", lambda path: live)
+    text = benchlib.power_up_nodeset(".", "* h", "cells.spice", 16)
+    assert ".nodeset v(xdut.vc1)=0.8373" in text
+    assert len(decks) == 2
+    assert " 5e-09 uic" in decks[0] and " 2e-09 uic" in decks[1]
+
+
+def test_power_up_other_errors_are_not_retried(monkeypatch):
+    decks = []
+
+    def fake_run(folder, name, deck, may_fail=()):
+        decks.append(deck)
+        raise BenchError("ngspice, deck x.sp: Error: unknown subckt")
+
+    monkeypatch.setattr(benchlib, "run", fake_run)
+    with pytest.raises(BenchError, match="unknown subckt"):
+        benchlib.power_up_nodeset(".", "* h", "cells.spice", 16)
+    assert len(decks) == 1
+
+
+LIVE_POINT = {"v(xdut.vc1)": 0.8373, "v(xdut.vc2)": 0.9477, "v(xdut.vcm)": 0.2703,
+              "v(xdut.xcore.n1p)": 0.2791, "v(xdut.xcore.n1n)": 0.2789}

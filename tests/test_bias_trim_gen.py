@@ -49,26 +49,59 @@ def test_length_known_answer():
         gen.length_um(50.0)
 
 
-def _segments(text, side):
-    rows = re.findall(rf"(?m)^XRS{side}(\d\d) (\S+) (\S+) vss rppd w=1u l=([0-9.]+)u$", text)
-    return [(int(n), a, b, float(l)) for n, a, b, l in rows]
+def _chain(text, side):
+    """(node, length) pairs of one half's rppd chain, walked from vcm outwards."""
+    rows = re.findall(rf"(?m)^XRS{side}\S* (\S+) (\S+) vss rppd w=1u l=([0-9.]+)u$", text)
+    step = {a: (b, float(l)) for a, b, l in rows}
+    assert len(step) == len(rows)  # one resistor leaves each node
+    chain, node = [], "vcm"
+    while node in step:
+        node, length = step[node]
+        chain.append((node, length))
+    assert len(chain) == len(rows)  # every resistor on the one chain
+    return chain
+
+
+def _tap_ohms(text, side, end_scale=1.0):
+    """{tap net: resistance from vcm}, with the ends' resistance scaled by end_scale."""
+    total, taps = 0.0, {}
+    for node, length in _chain(text, side):
+        total += gen.OHM_PER_UM * length + gen.R_ENDS * end_scale
+        taps[node] = total
+    return taps
 
 
 def test_section_taps_give_k():
     text = gen.section()
     for side in "pn":
-        segs = _segments(text, side)
-        assert [s[0] for s in segs] == list(range(32))
-        assert segs[0][1] == "vcm"
-        ohms = [gen.OHM_PER_UM * l + gen.R_ENDS for _, _, _, l in segs]
-        # tap c sits k(c)*u from the centre: the sum of segments 0..c over the sum to code 16
-        tap = [sum(ohms[:c + 1]) for c in range(32)]
+        taps = _tap_ohms(text, side)
+        assert len(taps) == gen.PIECES + 31
+        mid = taps[gen.tap(side, 16)]
+        assert gen.tap(side, 16) == ("rin_p" if side == "p" else "rin_n")
         for c in (0, 5, 16, 31):
-            assert tap[c] / tap[16] == pytest.approx(gen.k_of_code(c), rel=1e-3)
-        assert segs[16][2] == ("rin_p" if side == "p" else "rin_n")
+            assert taps[gen.tap(side, c)] / mid == pytest.approx(gen.k_of_code(c), rel=1e-3)
+        # the centre block is k(0)*R_U to the grid, in pieces no longer than the longest segment
+        assert taps[gen.tap(side, 0)] == pytest.approx(gen.k_of_code(0) * gen.R_U, abs=2.0)
+        lengths = [length for _, length in _chain(text, side)]
+        assert max(lengths[:gen.PIECES]) <= max(lengths[gen.PIECES:])
+        assert min(lengths[:gen.PIECES]) >= 0.9 * min(lengths[gen.PIECES:])
     # two trees of 62 NMOS switches, five inverters
     assert len(re.findall(r"(?m)^XTS[pn]\d_\d+[ab] ", text)) == 124
     assert len(re.findall(r"(?m)^XTIn\d ", text)) == 5
+
+
+def test_k_holds_when_the_ends_move():
+    # ends 15 % off against the body (about what a 3 um rppd shows at slow_hot): the pieces keep
+    # k within 0.03 %; the one-block centre of the first cut moved k(0) by 0.2 % (known answer)
+    text = gen.section()
+    for scale in (0.85, 1.15):
+        taps = _tap_ohms(text, "p", end_scale=scale)
+        for c in (0, 8, 24, 31):
+            assert taps[gen.tap("p", c)] / taps["rin_p"] == pytest.approx(gen.k_of_code(c), rel=3e-4)
+    one_block = gen.k_of_code(0) * gen.R_U
+    segs = [(gen.k_of_code(c + 1) - gen.k_of_code(c)) * gen.R_U for c in range(16)]
+    moved = one_block / (one_block + sum(s + gen.R_ENDS * 0.15 for s in segs))
+    assert abs(moved / gen.k_of_code(0) - 1) > 2e-3
 
 
 def test_tree_selects_the_code():
@@ -98,7 +131,7 @@ def test_garbled_cell_fails(tmp_path):
         text = stream.read()
     bad = tmp_path / "bias_gen.spice"
     bad.write_text(text.replace("XRSp05 tapp4 tapp5 vss rppd w=1u l=3.10u", "XRSp05 tapp4 tapp5 vss rppd w=1u l=3.20u"))
-    assert not gen.check(str(bad))
+    assert bad.read_text() != text and not gen.check(str(bad))
     missing = tmp_path / "none.spice"
     missing.write_text(text.replace(gen.END, ""))
     assert not gen.check(str(missing))

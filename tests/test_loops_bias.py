@@ -77,3 +77,38 @@ def test_raw_truncated_or_missing_fails(tmp_path):
         garbled.write_text(stream.read().replace("9.500000000000000e-01", "nine-and-a-half"))
     with pytest.raises(loopgain.LoopError):
         loops_bias.read_last_point(str(garbled))
+
+
+def test_startup_transient_names_its_largest_step(tmp_path, monkeypatch):
+    # Without a fourth time, ngspice takes (tstop - tstart)/50 = 2 ns from the saved window as the
+    # largest step of the whole transient: ten times the steps. The step given must lie between
+    # that and the print step (no coarser than the deck asks for).
+    seen = {}
+
+    def fake_run(workdir, label, text):
+        seen["text"] = text
+        raise loopgain.LoopError("stopped by the test")
+
+    monkeypatch.setattr(loopgain, "run_ngspice", fake_run)
+    with pytest.raises(loopgain.LoopError):
+        loops_bias.started_nodeset(".param vdd=1.2", netlist(tmp_path), 0, str(tmp_path))
+    tran = [line.split() for line in seen["text"].splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and len(tran[0]) == 6 and tran[0][-1] == "uic"
+    scale = {"n": 1e-9, "u": 1e-6}
+    tstep, tstop, tstart, tmax = (float(t[:-1]) * scale[t[-1]] for t in tran[0][1:5])
+    assert tstart < tstop and (tstop - tstart) / 50 < tmax <= tstep
+
+
+def test_trim_span_known_answer():
+    k0, k31 = loops_bias.trim_span({0: 0.7012, 16: 1.0031, 31: 1.3065})
+    assert k0 == pytest.approx(0.7012 / 1.0031) and k31 == pytest.approx(1.3065 / 1.0031)
+    # a swapped pair of codes shows: k0 above 1, k31 below 1
+    k0s, k31s = loops_bias.trim_span({0: 1.3065, 16: 1.0031, 31: 0.7012})
+    assert k0s > 1 > k31s
+
+
+def test_trim_span_needs_every_code_and_positive_ratios():
+    with pytest.raises(loopgain.LoopError):
+        loops_bias.trim_span({0: 0.7, 31: 1.3})
+    with pytest.raises(loopgain.LoopError):
+        loops_bias.trim_span({0: -0.7, 16: 1.0, 31: 1.3})

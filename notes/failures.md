@@ -1,0 +1,613 @@
+# Design failures met on the way
+
+Each entry: symptom, cause, fix (or the attempt and why it was dropped). Figures name the run
+that made them: `signoff sim signoff/solway.toml BENCH --corner C` runs, or scratch decks (a copy
+of a bench's deck, changed as said) run with ngspice 45 and the kit's models at the corner named.
+Sections by block; the last holds what was met on the whole filter and its benches.
+
+## Transconductor, gm and cmfb benches, loop-gain library
+
+Each entry: symptom, cause, fix. Figures name the run that made them (scratch decks in the
+tc run folder unless a signoff command is given).
+
+### gm bench: load transconductor wired as a negative resistance
+- Symptom: first gm bench at tt printed sat_margin_mv = -300; the DC sweep of the input found
+  the node latched (outp 0.75 V, outn 0.02 V at zero input).
+- Cause: the self-connected load was `xl nn np nn np`: its output current rises with its own
+  output voltage (a -1/G load), so the node had no defined DC differential level.
+- Fix: `xl np nn nn np` (inputs p/n, outputs crossed), as G_L in solway_core.
+
+### Common-mode loops of the first-cut cell unstable in the filter
+- Symptom: whole filter (solway_filter, tt): per-node common-mode loop gains broken at cm1..cm5
+  gave PM -98 deg at cm1 (crossover 195 MHz) and T(0) negative (-3.6, -2.8, -3.3) at cm2..cm4;
+  a 1 us transient from the operating point showed every node's common mode swinging between
+  ~0 and 0.9 V.
+- Cause: the cell passes common mode on: per side K(2 Vsd1 + dVc) = 235 uS (measured, tt) against
+  G = 50 uS. Neighbouring nodes form a positive common-mode loop through it (two inversions).
+  With a node's own loop broken, the neighbours alone make its DC common-mode conductance
+  negative (gc^2/Y of each neighbour), so T(0) < 0 at nodes without a self-connected cell; and
+  the diode-loaded CMFB (~650 uS per cell in weak inversion) crossed over above its own poles
+  (cmk net ~140 MHz).
+- Fix (after the attempts below): a common-mode feedforward in each cell cancels about 80% of
+  the cell's common-mode transconductance; a strong local proportional loop per cell (its own
+  diode, X sinks) is the fast common-mode control; the shared cmk loop is an integrator on cmo
+  driving small trim sinks at the outputs (DC accuracy only, crossover ~0.5 MHz); 0.4 pF
+  grounded MIM a side in each cell.
+
+### Attempt: feedforward from two weak-inversion PMOS pairs
+- Symptom: filter operating point with node common modes 0.26 to 0.42 V, alternating from node
+  to node; the CMFB pairs saturated.
+- Cause: a pair's input-side current saturates beyond ~+-70 mV, so the cancellation vanishes for
+  large deviations and the neighbours' positive loop latches; the pairs also needed ~25 uA of
+  standing X-sink current for 70% cancellation.
+- Fix: single saturated PMOS devices (gate inp, inn; source vc1; n-well vc2 as the cell's)
+  into a diode: their gm tracks the cell's K, the standing current for full cancellation is
+  gc * Vov1 / 2 (~22 uA).
+
+### Attempt: full feedforward cancellation
+- Symptom: the gm bench's dVc search alternated between G = 25 and 100 uS (two operating
+  points); in the filter vc2 collapsed to 0.30 V with every node at 0 V.
+- Cause: the square-law feedforward grows faster than the triode cell when the inputs fall,
+  so at full cancellation a second, collapsed state exists (X sinks above the cell current).
+- Fix: feedforward at ~80% (X sink 1.1/0.3 against the 0.5/0.3 diode), checked by the
+  operating point at every corner.
+
+### Attempt: proportional CMFB split into shared (cmk) and local (cml) halves
+- Symptom: per-node margins 63-92 deg at tt, but at fast the cm3 loop had |T| peaking to 60
+  at 2.6 MHz with a phase lead of 260 deg; at slow the loop gains were ~1e-4 (dead); the
+  operating point failed at fast; output common mode 36 mV below vcm at slow.
+- Cause: with a proportional shared loop the DC accuracy and the sign of T(0) at cm2..cm4
+  depend on the local/shared ratio against the neighbours' coupling, which moves over the
+  corners; T(0) at cm1/cm5 fell to ~1.05 where the self-connected cell loads the node.
+- Fix: shared loop made an integrator (the locked output common mode comes from it), local
+  loop made the strong fast one.
+
+### Attempt: shared integrator with a weak local loop
+- Symptom: per-node margins 98-179 deg at slow_hot, yet the whole filter oscillated (node common
+  modes rail to rail, ~1.4 MHz) in the common-mode step transient.
+- Cause: the per-node margin assumes the rest of the circuit is stable with that loop broken
+  (P = 0); with only a weak local loop (~100 uS a cell) against the residual coupling it was
+  not: the T curve showed a phase lead of 240 deg above the crossover (right-half-plane poles).
+- Fix: local loop strengthened; the cmfb bench keeps the common-mode step on the whole filter
+  as the check that the per-node margins can't give.
+
+### Shared trim sink out of range at slow and fast
+- Symptom: shared-loop |T| below 1 at every frequency at slow and fast (no crossover).
+- Cause: the trim sinks carried only ~3 uA at tt; at slow and fast the local and feedforward
+  sinks alone exceeded the need, the integrator railed and its sinks were off.
+- Fix: fixed output sinks cut to 2 uA (vbo), trim sinks nominal ~7 uA, so the integrator has
+  range both ways.
+
+### loopgain.py: "more than one crossing" refused loops that are sound
+- Symptom: loops embedded in others (a local loop held at DC by an integrating one) cross
+  |T| = 1 twice; the first rule refused any second crossing.
+- Fix: margin at every crossing (180 - |phase|, phase unwrapped from the lowest frequency),
+  the least reported, with a Nyquist count of arg(1 + T) that must agree (a disagreement is
+  undecided and raises).
+
+### Regulated-cascode loops: margin fell to 56 deg
+- Symptom: after the amplifiers went to 3 uA (for the common-mode loops), the cascode loops
+  (loops_cascode.py) gave PM 55.7-58.6 deg at 139-160 MHz over the four corners (72.5 deg at
+  166 MHz at tt with the first-cut cell).
+- Cause: a faster amplifier and more device capacitance at X (the added X sinks) brought the
+  crossover near the X node's and the mirrors' poles.
+- Fix: 20 fF MIM on each amplifier output (g1, g2): PM 72.5-76.1 deg at 60-70 MHz, local
+  common-mode loops 74-98 deg.
+
+### Figures of the cell as left (signoff sim ... --out build/w-tc/<corner>, and the loops
+### cases run by hand with signoff's header and netlist of those runs)
+- gm: g_us 49.97 / 54.99 / 54.93 / 45.06 (tt / slow / slow_hot / fast), peak_db 0 at all four,
+  triode_margin_mv 37.0 / 39.9 / 41.6 / 32.6, sat_margin_mv 85.8 / 51.2 / 34.8 / 52.2,
+  dvc_mv 108.1 / 102.7 / 149.3 / 111.8, dut_ua 122.3 / 130.7 / 126.6 / 115.7.
+- cmfb: least pm_deg 101.5 / 107.9 / 106.1 / 104.9; step settles in 454 / 888 / 716 / 300 ns.
+- loops (cascodes, local common mode): least 73.1 / 73.5 / 76.1 / 72.5 deg.
+
+## Transconductor linearity (THD)
+
+In short (for the design failures list): at slow the input cell's cascodes carried 5 uA against
++-8 uA of signal current (trim THD 9.0 %), because the X sinks' current is fixed by the CMFB tail
+while the cell current falls at slow; a 1 uA offload sink on cml cut the X sinks' quiescent
+current without touching the loop gain, and THD became 0.60-1.12 % at all four corners.
+
+Each: symptom, cause, change, figures. "Bench" figures are `signoff sim signoff/solway.toml
+BENCH --corner C`; "scratch" figures are a copy of the trim bench's THD deck (whole
+solway_filter, 2 pF loads, 300 mVpp differential 1 MHz, THD of the output over 3-5 us, held at
+the code the bench found at that corner: 13 at tt, 22 at slow), with the cell under test swapped
+in and each ladder node's differential THD written as well; ngspice 45, the kit's models.
+
+### 0. Starting point (cell as found, with the feedforward limiters)
+- Bench trim: tt THD 0.982 %, atten 30.52 dB, fc 4.326 MHz (code 13); slow_hot 1.489 %, 29.74 dB,
+  4.269 MHz (code 22); slow 9.03 %, 30.43 dB, 4.336 MHz (code 22). Bench gm: tt g 50.00 uS, peak
+  0 dB, triode 38.2 mV, sat 68.8 mV; slow triode 41.0, sat 50.0; slow_hot triode 42.2, sat 20.7.
+- Scratch, per node at slow: THD 8.0 % at n1 already (the input cell, 150 mV peak differential),
+  11.5 % at n2, 9.0 % at the output; all third harmonic. At tt 0.50 % at n1 rising to 0.98 %.
+- Operating point of the input cell (scratch .op, per side): cascode current 11.4 uA at tt, 8.9 uA
+  at slow_hot, 5.0 uA at slow, against a signal current of G x 150 mV = 7.5-8.2 uA peak. At slow the
+  X node's 30.2 uA went 15.4 uA to the local-loop X sink (XMLa), 9.8 uA to the feedforward sink,
+  5.0 uA to the cascode: the X sinks' current is set by the CMFB tail (nearly constant over
+  corners) while the cell current falls at slow, so the cascode cuts off at the signal peaks.
+  The vc1 devices also run near saturation at slow and slow_hot (Vov1 ~0.12-0.13 V at the 0.26 V
+  input common mode against Vsd1 ~0.075 V; 75 mV of gate swing takes the peak past the edge).
+
+### 1. Output fixed sinks x3 alone (scratch .op, slow)
+- Symptom: cascode current unchanged (4.0 uA), trim sink at 0 A, node 1 common mode 0.221 V.
+- Cause: the shared integrator makes the output sinks equal the cascode's current, which the X
+  side sets; a larger fixed sink only takes the trim sink's range away.
+- Change: dropped. The cascode current can only be raised at X.
+
+### 2. Local-loop X sinks halved (XMLa/b 2.2 -> 1.1 um), with or without larger output sinks
+- Symptom: slow .op went to NaN (transient op, 'timestep too small') or to a state with node 3 at
+  0.5-0.8 V and vc2 pushed up by the servo; at tt the filter's nodes sat at 0.43-0.46 V common mode
+  with a 1 MHz common-mode component (THD meaningless).
+- Cause: halving the mirror halves both the quiescent sink and its largest current; with the
+  sense pairs fully steered the X sinks can no longer take a cell's current, so a high-common-mode
+  state holds. XMLa/b 1.6 um (x0.73) also failed at slow; 1.9 um (x0.86) converged (cascode 6.5 uA).
+- Change: dropped; the quiescent X-sink current must fall without its largest current falling.
+
+### 3. X held above vx (vx-side devices of the cascode amplifiers 2 -> 6 um)
+- Symptom: slow THD 9.0 -> 14.7 % (scratch), gain compressed (n1 50.9 mV against 61.6 mV).
+- Cause: a higher X lowers Vsd1 (more triode margin) but also the cell current, and every uA lost
+  at X comes out of the already starved cascode.
+- Change: dropped.
+
+### 4. Sense pairs skewed (sense devices 6 -> 18 um, integrator sink 0.67/1 -> 0.67/4)
+- Symptom: slow 9.0 -> 1.18 % (scratch), but tt 0.98 -> 2.00 %, THD growing node by node (n1
+  0.58 %, n2 1.37 %, output 2.0 %); wider sink tops and 8/0.3 cascodes changed nothing (2.09 %,
+  2.05 %).
+- Cause: a skewed pair sits off the centre of its tanh, so the two pairs' currents into cml no
+  longer cancel the even orders of the differential signal: the node common mode at 2 MHz rose
+  from 1.2 mV to 4.8 mV (n1, tt), and the cells mix it with the differential signal into a third
+  harmonic.
+- Change: dropped; the pairs stay balanced.
+
+### 5. Offload sink on cml (kept)
+- Change: XKX, 1 x the vbn reference, from cml to vss, takes ~1 uA of the KR2 halves' ~3.3 uA past
+  the cml diode: the X sinks' quiescent current falls ~30 %, their largest current only by the
+  same 1 uA x mirror ratio (x0.85), the pairs stay balanced, the local loop's small-signal gain is
+  unchanged. The freed ~5 uA a side flows through the cascodes, so both output sinks grew (fixed
+  2 -> 4 uA, 1.6/2 + 16/0.5; trim 1.5 x, 3/2 + 12/0.5).
+- Scratch: tt 0.742 % (n1 0.36 %), output 63.5 mV against 66.3 mV; slow 1.088 % (n1 0.79 %).
+- Bench trim (this cell, cascode still 4/0.3): tt 0.745 %, atten 30.47 dB, fc 4.260 MHz (code 13,
+  2 m 39 s); slow_hot 1.258 %, 28.40 dB, 4.319 MHz (code 23, 2 m 37 s); fast 0.647 %, 31.46 dB,
+  4.159 MHz (code 4, 2 m 25 s); slow 1.145 %, 36.82 dB, fc 3.704 MHz (code 23, 4 m 49 s): fc
+  missed at slow (item 7).
+- Bench gm (same cell): tt g 50.01 uS, peak 0 dB, triode 39.6 mV, sat 46.0 mV; slow 54.97 uS,
+  triode 42.4, sat 48.3; slow_hot 54.95 uS, triode 44.3, sat -3.2 mV (missed); fast 45.09 uS,
+  triode 35.5, sat 12.0.
+
+### 6. Cascode amplifier output in triode at slow_hot (gm bench sat margin -3.2 mV)
+- Symptom: gm slow_hot sat_margin_mv -3.18 (was 20.65); per device (scratch copy of the gm deck
+  printing each device's least Vds - Vdsat over the sweep): XNOa/XNOb -3.2 mV, all others >= 38 mV.
+- Cause: ~16 uA (+-7.5) through a 4/0.3 cascode needs more Vsg, so its gate g1 (the drain of the
+  amplifier's NMOS output device) sits lower: 0.24 -> 0.19 V at tt.
+- Change: cascodes 8/0.3 (ng = 2). Scratch gm at slow_hot: XNOa +74.2 mV, least margin 46.1 mV
+  (XMA1a), g 54.96 uS, peak 0 dB. Bench loops at tt: cascode loops 69.4 deg at 82.4 MHz, local
+  common-mode loop 95.1 deg, all ten loops 69.4-105.6 deg (1 m 18 s).
+- Bench trim with the 8/0.3 cascodes: tt 0.661 %, atten 29.78 dB, fc 4.330 MHz (code 14,
+  3 m 08 s); slow_hot 1.118 %, 28.99 dB, 4.273 MHz (code 23, 3 m 09 s).
+
+### 7. Cutoff at slow falls 14 % below the one found by the search (bias servo's DC error)
+- Symptom: bench trim at slow: the search (ss, 27 C, 1.2 V) found 4.293 MHz at code 23, the same
+  code at slow (-20 C, 1.08 V) gave 3.704 MHz (fc row missed); the cell as found gave +1.6 %
+  between the two (4.268 -> 4.336 MHz, earlier bias_gen).
+- Cause (scratch copies of the bench's AC deck at slow, code 23, with the bias_gen of that run):
+  the servo sets dVc 84 mV with this cell against 96 mV with the cell as found; the replica's
+  Vd was 0.0907 V (item 5's cell), 0.0949 V (item 6's cell with fixed sinks x1), 0.0981 V (XKX 0.5 uA), 0.1019 V
+  (cell as found), against refp - refn = 0.1062 V: the servo does not reach its target, and the
+  cutoff at slow follows that error (3.70, -, 4.005, 4.209 MHz). Its DDA pairs run compressed
+  (the minor devices carry 64-87 nA against ~0.86 uA), so a few tens of nA of branch-current
+  difference move its balance by several percent of Vd; the replica's output levels (rout_n
+  +5.7 mV) and the rail current (615 -> 563 uA) moved with the cell. Not a cell fault as such,
+  but this cell makes it visible: the servo's accuracy at slow is for bias_gen.
+- Change: none in the cell (the servo is bias_gen's); kept as an open risk. XKX = 0.5 uA (fixed sinks
+  x1) gave 4.005 MHz at slow, code 23 (scratch), still below 4.085.
+- bias_gen was being revised while these runs went on. With the bias_gen of the final runs (item
+  8) the same cell met at slow: search 4.266 MHz, corner 4.238 MHz (code 23). The servo's
+  sensitivity stays a risk for any later change of the cell or of bias_gen.
+
+### 8. Final cell (XKX, sinks x2 / x1.5, cascodes 8/0.3): bench runs, one bias_gen throughout
+- trim tt: THD 0.661 %, atten 29.78 dB, fc 4.330 MHz, code 14, raw 4.538 MHz (3 m 08 s).
+- trim slow_hot: THD 1.118 %, atten 28.99 dB, fc 4.273 MHz, code 23, raw 3.736 MHz (3 m 09 s).
+- trim slow: THD 0.929 %, atten 30.68 dB, fc 4.238 MHz, code 23, raw 3.778 MHz (4 m 53 s).
+- trim fast: THD 0.600 %, atten 30.77 dB, fc 4.239 MHz, code 5, raw 5.503 MHz (2 m 03 s).
+- gm: tt g 50.01 uS, peak 0 dB, triode 35.5 mV, sat 111.4 mV (11.7 s); slow 54.96 uS, 0 dB,
+  38.9, 53.1 mV (15.8 s); slow_hot 54.96 uS, 0 dB, 38.1, 46.1 mV (13.5 s); fast 45.08 uS, 0 dB,
+  30.6, 82.4 mV (12.2 s).
+- cmfb tt: pm 101.1-105.5 deg, crossovers 1.17-1.99 MHz (2 m 27 s). loops tt: 69.4-105.6 deg
+  (1 m 18 s). func tt: selectivity 53.77 dB (6 m 05 s). power tt: 2.169 mW, transconductors
+  1466 uA for twelve (17 s). startup slow: 9.61 us, cm1 0.2438 V, cm5 0.2444 V (1 m 06 s).
+- startup (code 16, no .op): tt 6.15 us (58 s), slow 9.61 us, slow_hot 16.95 us (54 s); every
+  node common mode ends within 7 mV of vcm (no dead state). noise tt: 516.4 uVrms (bench, 5 s);
+  the cell as found gave 527.9 uVrms in a copy of that deck (both above the 150 uVrms limit).
+  cmfb was run at tt only; loops at tt only.
+
+### 9. More offload (XKX 1.5 uA), scratch at tt, code 14, for information
+- THD 0.699 % against 0.661 % (n1 0.320 %, output amplitude 62.3 against 63.8 mV): at tt the
+  cascode current no longer limits. What remains: the input cell itself (n1 0.33 %, of which the
+  bare four-device cell was 0.22 % in the earlier study) and ~0.1 % added per downstream node.
+  The node common mode sits 8 mV above vcm at tt (0.279 V against 0.271 V; 0.280 V with the
+  cell as found), and the bench's input common mode is 0.26 V against vcm = 0.225 vdd (0.243 V at
+  1.08 V): the vc1 devices' triode margin at slow and slow_hot is set in bias_gen (V_s, Vsd1,
+  vcm), not in this cell. Not adopted: it also lowers the X sinks' largest current (x0.78).
+
+## bias_gen, the filter top and the start-up bench
+
+Each entry: symptom, cause, fix. Figures are from scratch decks in a scratch folder or
+from `signoff sim signoff/solway.toml startup --corner C --out build/w-bias`, as named.
+
+1. **vx 36 % off.** Symptom: first operating point at tt gave Vsd1 = vc1 - vx = 116 mV
+   against 80 mV planned; the cell's triode margin went below the 75 mV swing. Cause: vx's
+   2 uA sink was a plain 2/1 mirror of the 1/1 vbn diode; in weak inversion at 0.72 V of drain
+   against the diode's 0.31 V it carried 2.9 uA (+36 %). The same error on the vbp feed read
+   +26 %. Fix: vx's sink, the vbp diode's feed and the trim string's bottom sink are self-
+   cascode copies of the vbo diode (0.4/2 + 4/0.5 per uA); Vsd1 is now 86 mV at tt.
+
+2. **Replica common-mode loop unstable.** Symptom: loop gain at the replica's cmi (cmo and cmi
+   tied) crossed 0 dB at 163 MHz with -47 deg of margin (tt, scratch loop deck, first
+   transconductor). Cause: the replica's outputs carried no node capacitor (a filter node has
+   its MIMs), only the servo amplifier's gates. Fix then: a grounded MIM on each replica output
+   (1 pF: 50.0 deg at slow, code 0; 1.5 pF: 59 deg or more). Removed again once the
+   transconductor carried 0.4 pF a side and a local common-mode loop of its own (item 8).
+
+3. **Start-up: cells' outputs latched at X.** Symptom: first startup run at tt ended with
+   vc1 = 0.93 V, vc2 = 1.17 V (dVc 242 mV) and node 1's common mode at 0.77 V; the operating
+   point is 0.84 / 0.95 V and 0.26 V. Cause: the rails' pass devices were on from t = 0
+   (their gates start at 0 V), so vc1 and vc2 followed the supply ramp while the bias lines were
+   still charging (1 uA into several pF); the cells' outputs rose to their X nodes with no sink
+   bias, and the servo, seeing too little G in the broken replica, drove vc2 to the supply.
+   Fix: a release signal, rel = NOR(reference not running, vbo not within ~25 mV of final),
+   holds both pass gates at vdd and the servo amplifier's output at vss until the lines are up;
+   vc1's reference (a1) rises through a 2 pF soft start after release.
+
+4. **Servo stalled at start-up (slow_hot).** Symptom: after release vc1 rose ahead of vc2
+   (dVc < 0), the replica's output common mode fell to 40 mV, and vc2 took > 6 us to climb.
+   Cause: the first difference-difference amplifier paired rout_p with refp and refn with
+   rout_n; with the replica's common mode far below vcm both pairs saturated in opposite
+   directions and their currents cancelled. Fix: pair A takes rout_p and rout_n, pair B refn
+   and refp, so pair A sees only the replica's differential output.
+
+5. **Operating point at slow did not converge** after fix 4 (ngspice "DC solution failed",
+   all nodes nan). Cause: not found; gmin and source stepping did not help. Fix (in the loop
+   deck of scripts/loops_bias.py only): `.option rshunt=1e12`. Other benches that start from
+   .op at slow may need the same.
+
+6. **G ~1 % high at code 16.** Symptom: Vd/V0 = 1.006 to 1.011 across the corners, and over
+   the codes k(0) = 0.707, k(16) = 1.010, k(31) = 1.317 at tt (bias_gen and replica with
+   resistive rail loads, scratch sweep): k(0) missed <= 0.70. Cause: the servo amplifier's
+   NMOS mirror had 18 mV less drain voltage on its output side (set by the common-source
+   stage's gate) than on its diode, 0.5 % of mirror error; the pairs run compressed by the
+   100 mV input (each splits ~85/15), so their effective gm is only ~16 uS and 11 nA of error is
+   0.7 mV, 0.7 % of Vd. Fix: mirror and common-source device at L = 8 um, the latter sized so that
+   dl = dr at balance; and (second attempt, item 6b) long tails.
+   6b. With 4/1 tails the ratio k(31)/k(0) fell 1.9 % at slow_hot (pairs at different common
+   modes, tails unequal). Fix: tails 8/4, common-source device 6/8. Now, scratch sweep at tt (bias_gen,
+   replica, resistive rail loads): k(0) = 0.7010, k(16) = 1.0029, k(31) = 1.3069, k(0)/k(16) =
+   0.6990, worst step 2.269 %; whole filter, code 16: Vd/V0 = 0.9905 (fast) to 1.0031 (tt).
+   Still open: the absolute k(0) is 0.1 % above 0.70 (the ratio to code 16 is inside).
+
+7. **Core latched with ideal bias (first transconductor; not bias_gen).** Symptom: the core
+   alone, with ideal rails and lines ramped up in 1 us after the supply, settled with n1, n3,
+   n5 at ~0.7 V and n2, n4 at 0 V (tt); with bias_gen at slow_hot node 3 fell to 0 V at 10 us and
+   the nodes swung between ~0 and ~0.7 V with the bias steady. Cause: the ladder's common-mode
+   coupling through the cells' input common mode (outside this block). Fix: in the
+   transconductor (common-mode feedforward, local and shared loops); with it the startup bench
+   settles at slow_hot too (10.8 us).
+
+8. **Servo and the replica's shared common-mode loop met at ~1 MHz.** Symptom: with the revised
+   transconductor, bias_servo and replica_cm each had 46 deg of margin at tt, code 0 (both
+   crossing at ~1 MHz); at fast, code 0, a first cut read -62 deg for replica_cm (a resonance of
+   the two near 2 MHz). Cause: the servo's crossover (0.5-1 MHz at code 0) sat on the replica's
+   integrating common-mode loop. Fix: Miller capacitor 3 -> 6 pF (servo crossover 0.1-0.6 MHz)
+   and no extra output capacitors on the replica: 66.7 / 66.1 deg at tt, code 0.
+
+9. **Operating point of the loop deck on a collapsed state.** Symptom: at slow, code 0, the
+   loop deck's .op (revised transconductor) settled with vc2 = 0.61 V below vc1 = 0.71 V and all
+   node common modes at 0 V, and the servo's loop gain never reached 1; .nodeset on the rails
+   and the servo's nodes did not move it. A start-up transient at the same corner and code
+   reaches the working state (dVc 82.7 mV, node common modes 0.238 V). Cause: the filter has a
+   second, collapsed DC solution that power-up does not reach. Fix: scripts/loops_bias.py first
+   runs a 25 us start-up transient (uic, supply and input common mode ramped as in the startup
+   bench; at slow, code 0, the rails are up only after ~15 us) and sets .nodeset on every node from its
+   last point before the operating point of the loop analysis.
+
+10. **Replica's shared common-mode loop saturated at code 31 (slow_hot, fast).** Symptom:
+    loops_bias reads no crossover for replica_cm at code 31 at slow_hot and fast (|T| -15 dB at
+    low frequency); at code 31 the node common modes sit above vcm (whole filter, .op: slow_hot
+    n1 0.269 V against vcm 0.244 V, replica 0.287 V; fast n1 0.351 V against 0.298 V, replica
+    0.384 V). Cause: at the largest dVc the cells' trim sinks (the shared loop's range) run out,
+    in the ladder as in the replica: the integrator on cmk rails. Outside this block; reported.
+    The loops bench fails there until the transconductor's range covers dVc at code 31.
+
+11. **Start-up slower with the 6 pF Miller capacitor.** settle_us went from 5.5 / 7.3 / 4.7 us
+    (tt / slow / fast, 3 pF) to 9.0 / 13.2 / 6.6 us, 14.3 us at slow_hot: the servo slews vc2 up
+    after vc1 (1.15 uA tails into 6 pF). Within 20 us; not changed.
+
+Items 12-18 were found with the transconductor as it stood before 04:14 UTC on 24 Dec 2026
+(feedforward limiters, 2 uA fixed output sinks, 4/0.3 cascodes); item 19 gives the state with
+the cell of 04:14 (4 uA fixed sinks, wider trim sinks, 8/0.3 cascodes, offload sink XKX).
+
+12. **Loops bench at fast, code 31: "bias_servo: phase of T is -179.9 deg at 1000 Hz".**
+    Symptom: the servo's T read -68 dB at -180 deg at 1 kHz. Cause: the bench's start-up
+    transient (ngspice's implicit 2 ns largest step) ended on a latched state of the whole
+    filter: vc2 = 1.289 V (pg2 at 47 mV, pass device fully on), vc1 = 0.963 V pushed above its
+    reference (pg1 at vdd: the regulator only sources), every integrator node at 0.86-0.98 V and
+    the replica's outputs at 0.96 / 1.00 V; around that state the servo has no gain. The way
+    there is the common-mode range of the transconductor at the largest dVc (0.183 V at fast,
+    code 31): the shared integrators reach the end of their range (cmk ~0.57 V), the node common
+    modes rise (38-62 mV above vcm, the replica's 105 mV, in the state reached with a 20 ns
+    step), the replica's G falls as its outputs rise toward X, and the servo drives vc2 up. With a
+    20 ns largest step the start-up stops short of the latch and replica_cm reads no crossover
+    (|T| -14.6 dB at 1 kHz). Fix: none in bias_gen found; the cells' common-mode loops need range
+    at dVc up to 0.184 V. Tried in scratch decks, not kept: vcm at 0.25 vdd (nodes still 32-57 mV
+    high at fast, code 31); trim sinks of twice the width (nodes 29 mV high at fast, 11 mV and
+    drifting at slow_hot); feedforward sense PMOS from vc2 (start-up stopped on "timestep too
+    small" at tt and latched at fast).
+
+13. **Loops bench at slow_hot, code 31: "replica_cm: |T| stays below 1".** Symptom: |T| -17.5 dB
+    at 1 kHz. Cause: dVc = 0.169 V; the replica's shared integrator sits at rep_cm 0.583 V with its
+    KR1 halves at 86 mV of Vsd (tp 0.669 V) and the outp sense device at 0.3 uA (the replica's
+    outputs carry +-60 mV of standing differential output, so one sense pair is fully switched);
+    the filter's nodes are 26-28 mV above vcm with cmk at 0.556-0.561 V. The node error grows
+    steadily with the code (tt: 2, 11, 26 mV at codes 0, 16, 31; slow_hot: -4, 7, 28 mV), the
+    replica's faster (tt: 1, 13, 43 mV). Fix: outside bias_gen (the transconductor's common-mode
+    range against dVc).
+
+14. **Loops bench took 5.2-5.8 min a corner.** Cause: each start-up transient (`tran 20n 25u
+    24.9u uic`) took 2.5-3 min: with no largest step given, ngspice uses (tstop - tstart)/50 =
+    2 ns, from the saved window, for the whole 25 us. Fix: largest step 20 ns (the print step):
+    25-33 s a transient, the loops bench 70-79 s a corner. At fast, code 31 the end state depends
+    on that step (latched with 2 ns, not with 20 ns); both fail the row (item 12).
+
+15. **Trim: step caps of 2.25 % below code 16 and 1.76 % above conflict with the span.** Sixteen
+    steps of at most 2.25 % reach at best k(0) = 1.0225^-16 = 0.70047, fifteen of at most 1.76 %
+    at best k(31) = 1.0176^15 = 1.29914; k(0) <= 0.70 needs 2.2543 % and k(31) >= 1.30 needs
+    1.7645 %. The generator keeps k(0) = 0.699 and k(31) = 1.301 (2.263 % and 1.770 %). Measured at
+    tt (.op of the whole filter at each code): k(0) = 0.6991, k(31) = 1.3035, steps 2.259-2.268 %
+    below code 16 and 1.771-1.809 % above (cell of 04:14: k(0) = 0.6992, k(31) = 1.3025, steps
+    2.258-2.267 % and 1.770-1.791 %). The tap voltages hold the design within 0.015 %; the
+    top steps grow because the servo amplifier's error (Vd against refp - refn) rises from
+    0.32 % at code 16 to 0.53 % at code 31 as the replica's output common mode climbs from 13 to
+    43 mV above vcm, the reference pair's (item 13). Tails 16/8 instead of 8/4 (scratch) cut that rise to 0.12 %
+    but moved k(0) the wrong way at slow_hot (0.7018 against 0.7016): not kept.
+
+16. **Trim span lost at slow_hot.** Symptom: whole filter at slow_hot, k(0) = 0.7016 and k(31) =
+    1.2995 (.op at codes 0, 16, 31), outside 0.70-1.30; the taps themselves (refp - refn over V0)
+    read 0.7012 and 1.2987. Cause: the string's ratios are of one long centre block (135.77 um)
+    against 3 um segments, and the rppd's end resistance does not follow its body over the
+    corners: a 3 um rppd falls 1.2 % against a 135.77 um one at slow_hot (.op of the two at each
+    corner; -0.4 % at slow, +0.3 % at fast). Fix: scripts/bias_trim_gen.py builds each centre
+    block as 36 pieces of about a segment's resistance (3.51 um, the last 3.39 um), so every rppd
+    of the string has a 6-9 % share of end resistance. String alone (ideal 1 uA feeds, scratch):
+    k(0) 0.6989-0.6990 and k(31) 1.3008-1.3010 at all four corners (before: 0.6983-0.7012 and
+    1.2987-1.3014). Whole filter at slow_hot: k(0) = 0.6994, k(31) = 1.3017; tt unchanged (k(0) =
+    0.6991, k(31) = 1.3035, steps as in item 15).
+
+17. **Servo and replica_cm margins thin at slow, code 0.** Symptom: 55.2 and 51.3 deg (loops
+    bench, slow; servo crossing at 0.47 MHz, replica_cm at 0.77 MHz). Cause: the servo's
+    crossover sits close to the replica's shared common-mode loop at slow, code 0 (the DDA's
+    pairs are least compressed at the smallest Vd and the lowest temperature). Tried: Miller
+    capacitor 6 -> 7.5 / 9 pF: 60.8 / 57.2 and 64.9 / 61.8 deg, but start-up at slow_hot
+    16.4 / 19.0 us against 13.3 us (after release pg2 falls from vdd at 0.065 V/us, ~0.4 uA
+    into 6 pF, and the filter stays dead until vc2 passes vc1, ~10 us at slow_hot): not kept. Fix: the zero-nulling
+    rppd 15 -> 45 kohm (zero at 0.59 MHz): slow, code 0: 87.9 / 70.0 deg; start-up at slow_hot
+    12.2 us (scratch, startup deck). With the cell of 04:14: servo at slow, code 0 86.1 deg
+    (15 kohm) and 104.2 deg (45 kohm), fast, code 0 86.4 and 101.0 deg; start-up at slow_hot
+    16.2 us (15 kohm) and 17.0 us (45 kohm, startup bench).
+
+18. **The replica's output cascode starves; two DC states.** Symptom: at slow_hot, code 0 the loop
+    deck's .op has two solutions with the same Vd/V0 = 0.6999: dVc = 95.4 mV (nodeset without
+    the broken nets, as the bench) and 88.3 mV (nodeset on every node); both hold through a
+    20 us transient from their .op, and the start-up transient lands on one or the other
+    (15 or 45 kohm of Rz). Cause: the replica's outputs carry its DC differential current,
+    +-G*V0 = +-3.2 uA here (+-6 uA at code 31), against the output sinks' 2 uA fixed + 1.4 uA
+    trim: the outn cascode carries 0.19 uA, its regulated-cascode loop has no gain, x2 leaves vx
+    (x1 - x2 = 11 mV), and the replica's G per dVc depends on that state. The filter's cells
+    carry no DC differential current; if their G follows K*dVc/2 it differs by the ratio of the
+    two dVc, 8 % (inferred, not measured on the filter). With the replica's V0 and the string's u halved (scratch, 0.5 uA string), dVc
+    at slow, code 0 fell from 76.4 to 60.7 mV for the same Vd/V0 (the replica no longer
+    starved), but then the shared loops ran out of range at the low end (replica_cm no
+    crossover at slow, code 0) and the start-up at slow_hot, code 0 did not bring up the rails
+    in 25 us (the DDA's reference differential halved, so less of its tail current slews
+    pg2; not measured further). Not kept; open: the
+    replica needs standing output current above its DC signal current, or a DC signal smaller
+    than the cascodes' current, with the common-mode range to match (transconductor and
+    bias_gen together). With the cell of 04:14 (cascodes ~10-16 uA) the .op at slow_hot, code 0
+    found one state from both nodesets and from the old state's nodeset (dVc = 86.2 mV,
+    x1 - x2 = 4.5 mV); at slow, code 0 likewise (dVc = 61.4 mV). Checked at those two cases only.
+
+19. **State with the transconductor of 04:14 (loops bench, this bias_gen).** tt, slow, slow_hot
+    pass (least 69.4, 69.8, 72.5 deg: the cascode loops); fast fails: replica_cm at code 31 has
+    no crossover (|T| -13.6 dB at 1 kHz): dVc = 0.185 V, the filter's nodes 33-46 mV and the
+    replica 73 mV above vcm, the cmk integrators at 0.53-0.56 V (end of range). At slow, code 0
+    replica_cm passes at 145.6 deg but with 1.6 dB of loop gain at 1 kHz (crossing at 0.09 MHz):
+    the replica's shared loop is near the low end of its range there (dVc = 61 mV; replica 9 mV,
+    nodes 6-7 mV below vcm). The cells' common-mode range must cover dVc from 61 mV (slow, code
+    0) to 185 mV (fast, code 31). The dVc at slow, code 0 fell from 76.4 mV (cell before 04:14)
+    to 61.4 mV for the same Vd/V0: the replica's output cascode no longer starves (item 18).
+
+## Test path: neg_gm, comparator, mux, counter, testmode bench
+
+Each: symptom, cause, fix. Scratch decks ran in ngspice 45 with the kit's models at the corner
+named; "bench bias" means ideal 1 uA currents into the reference diodes and ideal rails
+(vc1 0.86, vc2 0.98, vcm 0.26, vx 0.78 V), "filter bias" means top/solway_filter.spice.
+
+### neg_gm: a plain cross-coupled pair cannot set 25-50 mV a side (tt, bench bias)
+- Symptom: with a cross-coupled PMOS pair alone (tail 2 uA), the resonator's own loss at n1 in
+  test mode was only 0.44 uS (Re Y at resonance, AC, bench bias), against -12 uS from the pair:
+  the amplitude would grow until the pair switches its whole tail into that loss,
+  A = (2/pi) I_T / G_loss, i.e. volts, and the ladder cells would limit it (R6's failure).
+- Cause: a pair's describing function falls only as ~1/A beyond its linear range (2nVt ~ 70 mV
+  differential in weak inversion), so with -G >= 2 x loss the amplitude is set by the loss,
+  not by the tail; and a tail small enough for 50 mV (~50 nA) gives less -G than the loss.
+- Fix: a diode-connected pair (moderate inversion, linear far beyond the cross pair's range)
+  in parallel with the cross-coupled pair (weak inversion): small signal -(G_X - G_D); large
+  signal the cross pair compresses to G_X N(A) = G_D + G_loss, N ~ 0.7-0.8, which fixes the
+  amplitude by the tails' ratio and Vt. On a behavioural resonator (ideal C1 1.22 pF, C2
+  3.03 pF, G 50 uS, ideal CM hold; scratch) the settled amplitude was 27.5-40 mV a side at tt,
+  ss -20 C 1.08 V, ss 85 C 1.08 V and ff 85 C 1.32 V for a loss of 0.44 and 1.5 uS; with the
+  first tails (2 and 4 uA) ff 85 C did not start at 1.5 uS, so both tails were doubled.
+
+### Comparator hysteresis below 10 mV at the fast corner (scratch, bench bias)
+- Symptom: with the cross-coupled loads 1.2 x the diodes, the hysteresis width (slow triangle,
+  trip up minus trip down) was 11.6 mV at tt but 7.6 mV at ff 85 C 1.32 V (R9: 10-20 mV).
+- Cause: the trip points scale with the pair's gm/Id, lowest at ff and hot.
+- Fix: k = 1.25: 17.1 mV tt, 18.9 mV ss -20 C, 17.8 mV ss 85 C, 11.9 mV ff 85 C.
+
+### R7 dummy sized on G_s's gates alone was 0.8% too large (tt, bench bias)
+- Symptom: with the dummy equal to G_s's two input gates a side (W 5.4 um), n1's capacitance
+  (Im Y / 2 pi f at 1 GHz) was 0.8% higher in test mode than in normal mode.
+- Cause: neg_gm's capacitance rises when it turns on (+5.8 fF differential with the first
+  neg_gm, +14 fF with the final one) and the dummy, at vdd, is more strongly inverted.
+- Fix: dummy W = 2.1 um (6 fF of n1 capacitance per um): 1.2365 pF normal, 1.2364 pF test at tt
+  (bench bias); 1.2388 and 1.2412 pF (+0.19%) with the filter's own bias at code 16.
+
+### Test mode makes the n1/n2 common-mode loops oscillate (tt, bench bias and filter bias)
+- Symptom: with tm_sw = 1 the core's transient ran at ~0.3 ns steps (10 us took 459 s); n1 and
+  n2 carried a common-mode oscillation at ~80 MHz, 370 mV p-p (bench bias), and 136 mV p-p on
+  cm1 in the whole filter at code 16 (0.85 mV p-p in normal mode, same deck). The regulated
+  cascodes of xg12, xg21 and xg23 swing rail to rail with it. Switching the mux of G_s alone,
+  or of G32 alone, is enough (bench bias, 0.6 us transients with a separate select per mux).
+- Cause (by reading and these runs, not yet proven by a loop-gain run): the cell passes input
+  common mode to its outputs (inverted), so the transconductors couple neighbouring nodes'
+  common modes; in normal mode G_s's input on n1 (a self path) and G32's input on n3 damp the
+  n1-n2 pair; test mode removes both paths and the n1-n2 common-mode pair goes unstable.
+- Fix: not in this block. The transconductor of 00:27 (common-mode feedforward and 0.4 pF of
+  grounded MIM a side) removes it: the same whole-filter test-mode deck (tt, code 16, 0.6 us)
+  gave 4.7 uV p-p on cm1 instead of 136 mV.
+- Also seen: an AC run in test mode (tm_sw = 1, tm_en = 0, code 14, filter bias, tt) whose
+  operating point came out latched, n1 and n2 at ~0.84 V and the cells' X nodes at ~0.01 V
+  (build/w-test, first signoff run): the n1-n2 common-mode pair in test mode is bistable at
+  DC as well. The testmode bench now runs an explicit .op first and fails when n1's common
+  mode is more than 0.1 V from vcm (check_op), rather than measure a wrong operating point.
+- Also seen, normal mode: the testmode transient's own operating point (gmin stepping failed,
+  source stepping completed) put n1's common mode at 0.90 V before tm_en rose (signoff run
+  of 23:52-00:04, build/w-test; confirmed by a 4 us rerun of its deck): the oscillator never
+  started (0.55 mV peak differential, code 0, valid high at 55.1 us) and the bench, rightly,
+  printed no start_us or ratio. The bench now also checks n1's common mode just before
+  tm_en and stops with that reason.
+- Cost: with the common-mode oscillation (older bias_gen, 22:50 run) the 60 us transient did
+  not finish in 90 min of one core (budget 12 core-minutes for the whole bench); a 10 us run
+  of the core alone took 459 s. In normal mode the core runs ~5 s a microsecond.
+
+### Resonator below fc: ratio ~0.94-0.95 (tt, filter bias)
+- Symptom: the test-mode resonance of n1 (Im Y = 0, neg_gm off) was 4.084 MHz against the
+  filter's fc of 4.313 MHz at code 14 (0.947; 0.944 at code 16 in a scratch run, 0.925 at fast,
+  0.972 at slow_hot), so the count would miss the 0.96-1.04 ratio row.
+- Cause: n1's total capacitance is 1.240 pF against the planned 1.144 pF (device and wire load
+  ~175 fF, not the 80 fF the MIM sizing assumed); n2 and n3 are within ~1% of plan (1 GHz
+  admittance, bench bias: n2 3.027 pF, n3 3.742 pF). The resonator sees C1 fully, fc less.
+- Fix (proposed, in top/solway_core.spice, not this block's file): n1's MIM halves 17.92 um
+  square instead of 18.78 um (-95 fF). Scratch run, tt, code 16, filter bias: fc 4.531 MHz,
+  resonance 4.467 MHz, ratio 0.986.
+
+### The R9 noise rule cannot pass with this circuit's noise (tt, filter bias)
+- Symptom: .noise in test mode with neg_gm off gives 4.7-5.0 mV rms differential at n1 (1 to
+  20 MHz; equivalent current ~16 pA/rtHz between n1n and n1p near fc); 100 x that is 0.5 V,
+  ten times the 25-50 mV a side that R6 asks for, so start_us and ratio would never print.
+- Cause: the noise at n1 is ~5700 x kT/C in power: thermal channel noise (idid) of the
+  transconductors' regulated-cascode amplifiers (XPO, XPA, XNO, XMA devices of xg21, xg_s,
+  xg_in lead the per-device list at 10 MHz), converted to output current by the triode cell's
+  conductance at X, into a resonator whose own loss is only ~2 uS.
+- Fix: none here; the bench applies the locked definition as written (noise_uv is the n1 noise
+  with neg_gm off, from .noise) and prints why the figures are withheld. Lowering the cells'
+  noise, or a settled reading of "the rms of the injected noise", is needed.
+
+### slow_hot: n1's loss 12.5 uS; slow: no operating point (filter bias, code 16)
+- Symptom: at slow_hot the resonator's loss at n1 was 12.5 uS (25% of G) and neg_gm's net
+  -0.95 uS (no oscillation); n1's common mode sat at 0.205 V against vcm 0.244 V. At slow
+  the whole filter's operating point failed (transient op, timestep too small).
+- Cause: not in the test path's cells (the same loss with neg_gm off); the cells' common mode
+  and output sinks at slow_hot, and the filter's bias at slow, are the other blocks'.
+- Fix: none in the test path; see the whole-filter items below.
+
+### The 60 us transient is over its time budget (tt, filter bias, transconductor of 00:27)
+- Symptom: signoff sim testmode at tt stopped at its 30-minute limit in the transient (runs of
+  00:21 and 01:17, build/w-test). Its deck cut to 4 us took 124 s (5028 accepted points,
+  ~1250 a microsecond): 60 us would take ~31 min against the 12 core-minutes of R10.
+- Cause: not yet found; the 2 ns output step caps the internal step at 2 ns (2000 points in
+  4 us at least), and the PWL noise adds a breakpoint every 20 ns.
+- Fix: open. Candidates: a larger tstep with a separate max step, fewer noise breakpoints.
+
+## Whole filter and its benches
+
+Each: symptom, cause, fix. Figures name the run that showed them; scratch decks were run with
+ngspice 45 and the kit's models at the corner named.
+
+### Transconductor output sinks at 0.26 V (first cut, tt)
+- Symptom: an NMOS sink carrying the cell's full current (46 uA) at the output common mode of
+  0.26 V has an output conductance of 20-40 uS (W = 10 um, L = 1-4 um; scratch deck, tt), close
+  to G = 50 uS; an ideal-ladder study (ideal VCCS, ngspice) showed that a node loss go/G of 20%
+  leaves 28.0 dB at 8.6 MHz against the 27 dB limit, so such sinks would eat the margin.
+- Cause: 0.26 V leaves a sink no room for saturation or a cascode; go ~ I/2.5 V there.
+- Fix: the CM-controlled sinks sit at the X nodes (0.8 V, saturated), and the outputs carry
+  only ~10 uA through a self-cascode sink (4u/2u under 40u/0.5u), ~0.6 uS at 0.26 V.
+
+### Bench bias diodes wider than a finger's model range (scratch harness, tt)
+- Symptom: a core simulation settled with every node at 0.077 V and the CMFB saturated.
+- Cause: the harness's scaled reference diodes were single fingers of 24-96 um; the kit's
+  model is valid to 10 um a finger, and gave a wrong bias.
+- Fix: fingers (ng) so that w/ng <= 10 um, in benches and cells alike.
+
+### Dead operating point through the common-mode feedforward (slow, code 22)
+- Symptom: the trim bench's AC run at slow, code 22, and an mc sample at slow sat on a dead
+  state: every integrator node at ~0.1 mV, cm1..cm5 at 0 V, vc2 0.660 V below vc1 0.727 V,
+  gain -300 to -400 dB (scratch .op of the whole filter, ss, -20 C, 1.08 V). The start-up
+  transient at slow reaches the working state, so only .op found it; a .nodeset of the ten
+  node voltages to 0 V reproduced it at will.
+- Cause: the feedforward's sense devices (gates on the nodes, sources at vc1) turn fully on
+  when the nodes sit at 0 V; mirrored into the X sinks without bound, they pull X below vx,
+  the regulated cascodes shut, and the outputs (the next cells' inputs) stay at 0 V: a
+  self-holding state. The CMFB was at its limit (its sinks off) and could not pull out.
+- Fix: a series limiter under each feedforward X sink (40/1 at vbn, ~40 uA, in triode with
+  ~9 mV across at the ~20 uA of normal operation). The same .op with the nodes set to 0 V now
+  converges to the working state (n1 0.246 V, vc2 0.923 V); gm at tt unchanged (g_us 50.00).
+
+### Each whole-filter .op spent 18 s in failing gmin stepping (all benches)
+- Symptom: every .op of the whole filter logged "dynamic gmin stepping failed", "true gmin
+  stepping failed", then "source stepping completed": 18 s of a 5 s solution (tt).
+- Cause: the operating point is reached only by source stepping; ngspice tries both gmin
+  schemes first.
+- Fix: gminsteps=0 in the configuration's [spice] options: the same operating point (n1
+  0.278919 V either way) in 5 s; cmfb 348 -> 169 s, trim 290 -> 142 s at tt.
+
+### The 60 us test-mode transient over its budget (tt)
+- Symptom: on an 8 us cut of the testmode transient (tt, 03:15-03:30 runs, 5-8 other runs on
+  the machine) the default solver at reltol 1e-4 took 234 s; the 60 us run did not finish in
+  19 min.
+- Cause: ~40 time points each 125 ns clock period, most of them regrowing the step after the
+  clock's two edges; each point costs ~14 ms of model evaluation (about 900 MOS and 80 rppd).
+  The noise PWL's breakpoints (50 a microsecond) added about a third.
+- Fix: in the transient only, KLU and reltol 1e-3 (119 s), and the noise as a behavioural
+  source (pwl of time, no breakpoints): 104 s for the 8 us cut. A smooth clock without
+  breakpoints (tanh of a sine, 1 ns edges) gave no gain: the edges then cost as many points
+  through the error control.
+
+### Mismatch samples at slow latch or lose a cascode (mc at slow, samples 1 and 2)
+- Symptom: the plain .op of mismatch samples at slow failed (source stepping failed; the
+  transient fallback either stopped with "timestep too small" or landed on a latched state with
+  n1, n3, n5 at ~0.7 V and n2, n4 at 0 V, gain -20.7 dB). From each sample's own power-up state
+  (20 us start-up transient, then .op with .nodeset), sample 1 gave a passband gain of
+  -25.3 dB (nominal -6.96 dB) and sample 2 +0.20 dB with a 97.9 mV offset
+  (signoff sim mc --corner slow --samples 2, 03:40-03:45 runs).
+- Cause: in sample 1, G_in's x2 sat 19 mV below vx with its cascode gate g2 at 0.72 V: the
+  cascode was off. Each cascode carries only ~9 uA of the ~45 uA that reaches X; the rest
+  goes to the X sinks (local loop ~16 uA, feedforward ~20 uA), short devices (L = 0.3 um)
+  whose mismatch at slow is enough to take more than the cell gives on one side. The
+  latched states come from the cells' common-mode coupling between neighbouring nodes at
+  large signal, beyond what the common-mode loops can absorb.
+- Fix: open. The benches now take their operating point from power-up where the plain .op is
+  not the working one (benchlib.live_run; mc always); the cell needs more cascode current
+  (less X-sink current) and matched, longer sinks. mc_gain and mc_offset stay pending.
+
+### The planted fault gave an error, not a failed row (faults check, tt)
+- Symptom: the first planted fault (the regulated-cascode amplifiers' inputs swapped) made the
+  gm bench stop: "the search for dVc did not converge in 12 steps; no figures" (signoff run,
+  04:36 CI run on a clean clone); signoff counts a run that gives no value as an error, not as
+  gm_peaking going from pass to fail, so the fault check failed.
+- Cause: with both cascode loops positive the cell latches (x1 at ~0.2 V, G ~ 1e-10 S at every
+  dVc): the bench rightly gives no figure. And |Gm(f)| up to 100 MHz does not move for slips that
+  leave the cell working: without the 20 fF compensation, with it on the mirror node, with 100x
+  of it, with a 10x amplifier tail, peak_db stayed 0 dB (scratch patches, tt).
+- Fix: the planted fault is now a wrong node on one line, the output's grounded MIM wired to
+  the input inp instead of vss (tests/faults/output_mim_to_input.patch): peak_db 3.96 dB at tt.
+  The regulated cascodes' own stability is judged by the loops bench (second review, case 1).
