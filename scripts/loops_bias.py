@@ -27,6 +27,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
 import loopgain  # noqa: E402
 from loopgain import Break, LoopError  # noqa: E402
 
@@ -80,31 +81,12 @@ vtms tm_sw 0 0
 
 
 def read_last_point(path):
-    """{vector name: value} of the last point of an ngspice ASCII raw file (real data)."""
+    """{vector name: value} of the last point of an ngspice ASCII raw file (benchlib's reader;
+    its failures become LoopError here)."""
     try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise LoopError(f"cannot read {path}: {error}") from None
-    try:
-        nvars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1] for k in range(nvars)]
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise LoopError(f"{path}: not an ngspice ASCII raw file") from None
-    tokens = " ".join(lines[values:]).split()
-    if npts < 1 or len(tokens) != npts * (nvars + 1):
-        raise LoopError(f"{path}: {len(tokens)} numbers for {npts} points of {nvars} vectors")
-    last = tokens[-(nvars + 1):]
-    try:
-        if int(last[0]) != npts - 1:
-            raise ValueError
-        numbers = [float(x) for x in last[1:]]
-    except ValueError:
-        raise LoopError(f"{path}: garbled last point") from None
-    return dict(zip(names, numbers))
+        return benchlib.read_last_point(path)
+    except benchlib.BenchError as error:
+        raise LoopError(str(error)) from None
 
 
 def started_nodeset(header, netlist_path, code, workdir):

@@ -7,18 +7,20 @@ with the same corner's plain sections, and prints:
                minus that of the same corner without mismatch
   offset_mv    differential output offset (outp - outn) of this sample, zero differential
                input, no trim of offset
-Each operating point comes from .op guided by .nodeset from the end of that circuit's own
-power-up (benchlib.power_up_nodeset: a 20 us start-up transient at code 16, uic): at slow,
-mismatch samples' plain .op was seen to fail or to latch (n1, n3, n5 near 0.7 V, n2, n4 at
-0 V), and the nominal's .op from the sample's state fell back to ngspice's transient op.
-Where ngspice still reaches it only through its transient fallback, the offset is taken at
-the end of a 2 us transient instead. The nominal is the same for every sample: it is simulated
-by the first sample run to need it and kept for the others (nominal_once).
+Each operating point comes from .op guided by .nodeset from the end of a power-up
+(benchlib.power_up_nodeset: a start-up transient at code 16, uic): the nominal's own, and for the
+sample the nominal's state first, then, if the sample's .op from there fails or is not the
+working one, the sample's own power-up. At slow, mismatch samples' plain .op was seen to fail
+or to latch (n1, n3, n5 near 0.7 V, n2, n4 at 0 V). Where ngspice still reaches an operating
+point only through its transient fallback, the offset is taken at the end of a 2 us transient.
+The nominal is the same for every sample: it is simulated by the first sample run to need it
+and kept, with its power-up state, for the others (nominal_once).
 """
 
 import hashlib
 import json
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -63,34 +65,50 @@ print offend
 """
 
 
-def sample(bench, header, name):
-    """(gain at 1 MHz in dB, offset in V) at the operating point that this circuit (sample or
-    nominal) reaches from its own power-up: .op guided by .nodeset from a start-up transient
-    with the same header (benchlib.power_up_nodeset)."""
-    nodeset = benchlib.power_up_nodeset(bench.dir, header, bench.netlist, CODE, name=f"power_up_{name}")
+def sample(bench, header, name, start=None):
+    """(gain at 1 MHz in dB, offset in V, the .nodeset used) of this circuit (sample or nominal).
+
+    The operating point is an .op guided by .nodeset: from start (the nominal's power-up state)
+    if given and that .op is the working one; else from this circuit's own power-up (a start-up
+    transient with the same header, benchlib.power_up_nodeset)."""
     body = benchlib.HARNESS + BODY.format(trim=benchlib.trim_sources(CODE))
-    text = benchlib.run(bench.dir, name, benchlib.filter_deck(header, bench.netlist, body, f"mc {name}", nodeset))
-    found = benchlib.values(text)
-    gain, offset = benchlib.need(found, "g1m"), benchlib.need(found, "off")
-    benchlib.check_live(found, gain, f"mc {name}")
-    if "Transient op finished" in text or "transient op" in text.lower():
-        body = benchlib.HARNESS + TRAN.format(trim=benchlib.trim_sources(CODE))
-        text = benchlib.run(bench.dir, name + "_tran",
-                            benchlib.filter_deck(header, bench.netlist, body, f"mc {name} offset", nodeset))
-        offset = benchlib.need(benchlib.values(text), "offend")
-        print(f"{name}: .op converged only through the transient fallback; offset from a 2 us transient")
-    return gain, offset
+
+    def at(nodeset, label):
+        text = benchlib.run(bench.dir, label, benchlib.filter_deck(header, bench.netlist, body, f"mc {label}", nodeset))
+        found = benchlib.values(text)
+        gain, offset = benchlib.need(found, "g1m"), benchlib.need(found, "off")
+        benchlib.check_live(found, gain, f"mc {label}")
+        if "Transient op finished" in text or "transient op" in text.lower():
+            tran = benchlib.HARNESS + TRAN.format(trim=benchlib.trim_sources(CODE))
+            text = benchlib.run(bench.dir, label + "_tran",
+                                benchlib.filter_deck(header, bench.netlist, tran, f"mc {label} offset", nodeset))
+            offset = benchlib.need(benchlib.values(text), "offend")
+            print(f"{label}: .op converged only through the transient fallback; offset from a 2 us transient")
+        return gain, offset
+
+    if start:
+        try:
+            return (*at(start, name), start)
+        except benchlib.BenchError as error:
+            print(f"{name}: from the nominal's power-up state: {error}; once more from its own power-up",
+                  file=sys.stderr)
+    nodeset = benchlib.power_up_nodeset(bench.dir, header, bench.netlist, CODE, name=f"power_up_{name}")
+    return (*at(nodeset, f"{name}_own" if start else name), nodeset)
 
 
 def nominal_once(bench, header, measure=None, tops=benchlib.TOPS):
-    """The nominal's (gain, offset): the same for every sample of a bench run, so the first run
+    """The nominal's (gain, offset, .nodeset of its power-up state): the same for every sample of a
+    bench run, so the first run
     to finish it leaves it in the bench's folder (the parent of this run's), under a key made of
-    everything that it depends on (header, cells, levels above, deck body, code); a later
+    everything that it depends on (header but its seed, cells, levels above, deck body, code); a later
     sample with the same key takes it from there, and says so. A missing, garbled or other-key
-    file is recomputed. measure(bench, header, name) -> (gain, offset), by default sample()."""
+    file is recomputed. measure(bench, header, name) -> (gain, offset, nodeset), by default sample()."""
     measure = measure or sample
     digest = hashlib.sha256()
-    for part in [header, BODY, TRAN, str(CODE), benchlib.POWER_UP]:
+    # the header without its comment lines and the sample's seed (a run without mismatch does not
+    # draw from it): else every sample would have a key of its own
+    plain = "\n".join(re.sub(r"\bseed=\S+\s*", "", line) for line in header.splitlines() if not line.startswith("*"))
+    for part in [plain, BODY, TRAN, str(CODE), benchlib.POWER_UP]:
         digest.update(part.encode())
     for path in [bench.netlist] + [os.path.join(benchlib.ROOT, top) for top in tops]:
         with open(path, "rb") as stream:
@@ -102,23 +120,23 @@ def nominal_once(bench, header, measure=None, tops=benchlib.TOPS):
             kept = json.load(stream)
         if kept["key"] == key:
             print(f"nominal: taken from {kept['run']} of this bench run (same key {key[:12]})")
-            return float(kept["gain"]), float(kept["offset"])
+            return float(kept["gain"]), float(kept["offset"]), str(kept["nodeset"])
     except (OSError, ValueError, KeyError, TypeError):
         pass
-    gain, offset = measure(bench, header, "nominal")
+    gain, offset, nodeset = measure(bench, header, "nominal")
     temp = f"{path}.{os.getpid()}"
     with open(temp, "w") as stream:
-        json.dump({"key": key, "run": os.path.basename(os.path.abspath(bench.dir)), "gain": gain, "offset": offset},
-                  stream)
+        json.dump({"key": key, "run": os.path.basename(os.path.abspath(bench.dir)), "gain": gain, "offset": offset,
+                   "nodeset": nodeset}, stream)
     os.replace(temp, path)
-    return gain, offset
+    return gain, offset, nodeset
 
 
 def body():
     bench = benchlib.Signoff()
     nominal = benchlib.nominal_header(bench.header)
-    gain, offset = sample(bench, bench.header, "sample")
-    gain0, offset0 = nominal_once(bench, nominal)
+    gain0, offset0, start = nominal_once(bench, nominal)
+    gain, offset, _ = sample(bench, bench.header, "sample", start)
     print(f"gain_1m_db = {gain:.6g}")
     print(f"gain_nominal_1m_db = {gain0:.6g}")
     print(f"offset_nominal_mv = {offset0 * 1e3:.6g}")

@@ -39,8 +39,9 @@ common mode vcm_in, 2 pF loads), at the corner that signoff gives ($SIGNOFF_HEAD
    Extra figures: amp_mv (settled amplitude a side = peak differential / 2), code, fosc_mhz
    (osc's rising edges over the counting window), code_err (code - 32 x fosc_mhz, R8: +-1),
    trim_code, fc_mhz and the figures of steps 2-4.
-A static run whose operating point fails that check is repeated once from the state that
-power-up reaches at the corner (benchlib.live_run); the transient always starts from it.
+A run whose operating point fails that check (or cannot be found) is repeated once from the
+state that power-up reaches at the corner (benchlib.live_run); the transient too, and it starts
+from that state at once where a static run needed it.
 Any failed simulation, or a measurement that cannot be made from a run that should give one,
 exits non-zero (benchlib.main).
 """
@@ -162,10 +163,11 @@ rsw sw_drv tm_sw 1k
 .save v({n1}p) v({n1}n) v(osc) v(tm_en) v(valid) v(xdut.vcm) {bits_save}
 .control
 set num_threads=1
-* KLU and reltol 1e-3 for this transient only (R10's time budget): 2.0 times faster than the
-* default sparse solver at reltol 1e-4 on an 8 us cut of this deck (tt); the code is checked
-* against osc's own frequency in the same run (code_err) and the ratio's window is +-4 %
-option klu reltol=1e-3
+* reltol 1e-3 (and KLU, where no .nodeset is given: KLU refuses ngspice's .nodeset) for this
+* transient only (R10's time budget): 2.0 times faster than the default sparse solver at reltol
+* 1e-4 on an 8 us cut of this deck (tt); the code is checked against osc's own frequency in the
+* same run (code_err) and the ratio's window is +-4 %
+option {{solver}}reltol=1e-3
 tran {step} {t_stop} 0 {tmax}
 {bits_meas}
 let n1cm_t = (v({n1}p) + v({n1}n))/2
@@ -284,15 +286,19 @@ def transient(bench, code, i_n):
                             vhalf=f"{bench.vdd / 2:.6g}", vsup=f"{bench.vdd:.6g}", so=logic_library(),
                             noise=noise, n1=N1, bits_save=bits_save, bits_meas=bits_meas,
                             t_stop=f"{T_STOP:.6g}", step=f"{STEP:.6g}", tmax=f"{TMAX:.6g}", t_check=f"{T_EN - 0.1e-6:.6g}", out=out)
-    # always from the power-up state (a 20 us start-up transient, ~1 min): at slow the plain
-    # operating point of this deck failed ("timestep too small" in ngspice's transient fallback),
-    # and a latched one would only show after the whole 60 us run
+    # first from the plain operating point with KLU; where that fails (seen at slow: "timestep too
+    # small" in ngspice's transient fallback) or is not the working one, once more from the
+    # power-up state, with the default sparse solver (KLU refuses .nodeset: "out of memory")
     def judge(text):
         check_op(text, "transient, normal mode just before tm_en")
         return text
-    text = benchlib.live_run(bench, "tran", lambda nodeset: deck(bench, bench.header, body,
-                                                                 "testmode transient with the counter", nodeset),
-                             judge, plain_first=False)
+
+    def make(nodeset):
+        solver = "" if nodeset else "klu "
+        return deck(bench, bench.header, body.replace("{solver}", solver), "testmode transient with the counter",
+                    nodeset)
+
+    text = benchlib.live_run(bench, "tran", make, judge, plain_first=getattr(bench, "power_up", None) is None)
     data = measure.read_columns(out, 8)
     return text, data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 
