@@ -66,14 +66,14 @@ def table(values, units, names, described):
 
 
 def row_names(config_paths):
-    """Row names in table.md's order: binding rows, then stretch rows, each in the order of the
-    [[spec]] entries of the given TOML files in turn (the locked limits, then the project's)."""
+    """Row names in table.md's order: the [[spec]] entries of the given TOML files in turn (the
+    locked limits, then the project's own rows)."""
     import tomllib
-    specs = []
+    names = []
     for path in config_paths:
         with open(path, "rb") as stream:
-            specs += tomllib.load(stream).get("spec", [])
-    return [s["name"] for s in specs if not s.get("stretch")] + [s["name"] for s in specs if s.get("stretch")]
+            names += [spec["name"] for spec in tomllib.load(stream).get("spec", [])]
+    return names
 
 
 def main(argv):
