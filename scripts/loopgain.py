@@ -83,6 +83,7 @@ API
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -552,3 +553,22 @@ def worst(results):
         raise LoopError(f"no margin for {', '.join(bad)}")
     least = min(items, key=lambda r: (r.pm_deg, r.name))
     return least.name, least.pm_deg, least.f_cross
+
+
+def standalone(label, cases):
+    """Run a module's loop cases alone (by signoff as a command bench, or by hand with
+    SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set): prints `pm_deg = X` and
+    `f_cross_mhz_NAME` for each; returns the exit code (1 when a variable is unset or a case fails)."""
+    missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(n)]
+    if missing:
+        print(f"{label}: {', '.join(missing)} unset", file=sys.stderr)
+        return 1
+    try:
+        found = cases(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    except (LoopError, OSError) as error:
+        print(f"{label} failed: {error}", file=sys.stderr)
+        return 1
+    for name, pm, fc in found:
+        print(f"pm_deg = {pm:.2f}")
+        print(f"f_cross_mhz_{name} = {fc / 1e6:.4g}")
+    return 0

@@ -181,19 +181,7 @@ def cases(header_path, netlist_path, workdir, codes=CODES, span=None):
 
 
 def main():
-    missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(n)]
-    if missing:
-        print(f"loops_bias: {', '.join(missing)} unset", file=sys.stderr)
-        return 1
-    try:
-        found = cases(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
-    except (LoopError, OSError) as error:
-        print(f"loops_bias failed: {error}", file=sys.stderr)
-        return 1
-    for name, pm, fc in found:
-        print(f"pm_deg = {pm:.2f}")
-        print(f"f_cross_mhz_{name} = {fc / 1e6:.4g}")
-    return 0
+    return loopgain.standalone("loops_bias", cases)
 
 
 if __name__ == "__main__":

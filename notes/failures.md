@@ -611,3 +611,27 @@ ngspice 45 and the kit's models at the corner named.
 - Fix: the planted fault is now a wrong node on one line, the output's grounded MIM wired to
   the input inp instead of vss (tests/faults/output_mim_to_input.patch): peak_db 3.96 dB at tt.
   The regulated cascodes' own stability is judged by the loops bench (second review, case 1).
+
+### KLU refuses .nodeset: every test-mode transient aborted (CI run of 04:49)
+- Symptom: at all four corners the testmode transient, started from the power-up state,
+  stopped at once: "The needed element doesn't exist in the matrix, but KLU mode cannot create
+  a new element. Please specify an existing element for .nodeset", then "out of memory".
+- Cause: ngspice 45's KLU solver cannot take .nodeset.
+- Fix: the transient runs with KLU from its plain operating point; only where that fails or is
+  latched does it run again from the power-up state, with the default sparse solver.
+
+### Test-mode transient at slow stops (CI run of 05:22)
+- Symptom: at slow the transient's plain operating point failed ("transient op failed,
+  timestep too small"); from the power-up state the run then stopped at 11.5 us, 9.5 us after
+  tm_en rose, "timestep too small, cause unrecorded".
+- Cause: not found yet (the oscillator starting in test mode at ss, -20 C, 1.08 V; the same
+  deck runs at the other corners).
+- Fix: open; the testmode rows stand in signoff/pending.
+
+### Every mismatch sample simulated its own nominal (CI run of 04:49)
+- Symptom: mc took 1.5-2.5 min a sample, half of it the nominal, the same for all 30.
+- Cause: the kept nominal's key included the header, whose .option line carries the sample's
+  seed, so no two samples shared a key.
+- Fix: the key leaves out the seed and comment lines; a sample's operating point starts from
+  the nominal's power-up state, and only where that .op fails or is latched from its own
+  power-up. mc: 16.1 core-minutes for 30 samples (CI run of 05:22).
