@@ -18,7 +18,8 @@ What the project does: the loops bench breaks both regulated-cascode loops of a 
 transconductor at the cascode gate (double injection, scripts/loops_cascode.py with
 scripts/loopgain.py, which also counts encirclements so that right-half-plane poles are
 caught) and prints each margin as a loops.pm_deg value at every corner; gm.peak_db is kept.
-A 20 fF capacitor on each amplifier output sets the loops' crossover near 60-70 MHz.
+A 20 fF capacitor on each amplifier output sets the loops' crossover at 70-87 MHz, with
+69.4-72.5 deg of margin at tt, slow and slow_hot (CI run of 05:22; README.md).
 
 2. Common-mode coupling between integrators is left out of a node-by-node CMFB bench
 -------------------------------------------------------------------------------------
