@@ -69,6 +69,15 @@ def _check_sweep(freq, gain_db):
     return freq, gain_db
 
 
+def integrated_rms(freq, density):
+    """rms over the sweep of a noise density (per root hertz) given at rising frequencies:
+    the square root of the trapezoid integral of the density squared."""
+    freq, density = _check_sweep(freq, density)
+    if np.any(density < 0):
+        raise MeasureError("a noise density is negative")
+    return float(np.sqrt(np.sum(0.5 * (density[1:] ** 2 + density[:-1] ** 2) * np.diff(freq))))
+
+
 def gain_at(freq, gain_db, f):
     freq, gain_db = _check_sweep(freq, gain_db)
     if not freq[0] <= f <= freq[-1]:

@@ -21,8 +21,6 @@ Functions
                                  mean frequency from the first to the last rising crossing
   first_rise(t, v, level, after) the first time after `after` at which v rises through level,
                                  having been below it after `after`; None if it never does
-  integrated_rms(freq, density)  rms of a noise density (V/sqrt(Hz)) over its sweep, trapezoid
-                                 of the density squared
   gate(valid_rose, amp_pk_diff, noise_rms, settled=True, min_pk=0.05, min_ratio=100)
                                  whether start_us and ratio may be printed, and why not
 """
@@ -148,18 +146,6 @@ def first_rise(t, v, level, after):
             frac = (level - v[i - 1]) / (v[i] - v[i - 1])
             return float(t[i - 1] + frac * (t[i] - t[i - 1]))
     return None
-
-
-def integrated_rms(freq, density):
-    """rms over the sweep of a noise density given at rising frequencies."""
-    freq, density = np.asarray(freq, float), np.asarray(density, float)
-    if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
-        raise MeasureError("frequency and density must be two 1-D arrays of one length, 2 or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise MeasureError("a frequency or a density is not finite")
-    if np.any(np.diff(freq) <= 0) or np.any(density < 0):
-        raise MeasureError("frequencies must rise and densities be >= 0")
-    return float(np.sqrt(np.sum(0.5 * (density[1:] ** 2 + density[:-1] ** 2) * np.diff(freq))))
 
 
 def gate(valid_rose, amp_pk_diff, noise_rms, settled=True, min_pk=0.05, min_ratio=100.0):

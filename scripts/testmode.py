@@ -83,22 +83,8 @@ vts tm_sw 0 {{vdd*{sw}}}
 iy {n1}n {n1}p dc 0 ac 1
 """
 
-CAP_BODY = STATIC_MODE + """
-.control
-set num_threads=1
-option noinit
-op
-let n1cm_v = (v({n1}p) + v({n1}n))/2
-let vcm_v = v(xdut.vcm)
-print n1cm_v vcm_v
-ac lin 1 1g 1g
-let cn1 = real(imag(1/(v({n1}p) - v({n1}n)))/(2*pi*real(frequency)))
-print cn1
-.endc
-"""
-
-LOSS_BODY = STATIC_MODE + """
-.control
+# the operating point of each static run, and n1's common mode against vcm there (check_op)
+OP_CHECK = """
 set num_threads=1
 set wr_singlescale
 option noinit
@@ -106,7 +92,17 @@ op
 let n1cm_v = (v({n1}p) + v({n1}n))/2
 let vcm_v = v(xdut.vcm)
 print n1cm_v vcm_v
-ac lin 801 {f1} {f2}
+"""
+
+CAP_BODY = STATIC_MODE + """
+.control""" + OP_CHECK + """ac lin 1 1g 1g
+let cn1 = real(imag(1/(v({n1}p) - v({n1}n)))/(2*pi*real(frequency)))
+print cn1
+.endc
+"""
+
+LOSS_BODY = STATIC_MODE + """
+.control""" + OP_CHECK + """ac lin 801 {f1} {f2}
 let y = 1/(v({n1}p) - v({n1}n))
 let yr = real(y)
 let yi = imag(y)
@@ -121,15 +117,7 @@ vip sigp 0 dc {{vcm_in}} ac 1
 vin sign 0 {{vcm_in}}
 vtm tm_en 0 0
 vts tm_sw 0 {{vdd}}
-.control
-set num_threads=1
-set wr_singlescale
-option noinit
-op
-let n1cm_v = (v({n1}p) + v({n1}n))/2
-let vcm_v = v(xdut.vcm)
-print n1cm_v vcm_v
-noise v({n1}p, {n1}n) vip dec 1000 1meg 20meg
+.control""" + OP_CHECK + """noise v({n1}p, {n1}n) vip dec 1000 1meg 20meg
 setplot noise1
 wrdata {out} onoise_spectrum
 .endc
@@ -248,7 +236,7 @@ def noise_current(bench, code, fc, freq_z, zmag):
     freq, dens = data[:, 0], data[:, 1]
     # integrated here (trapezoid of the density squared): ngspice's onoise_total was seen nan
     # with a finite spectrum
-    total = oscmeas.integrated_rms(freq, dens)
+    total = measure.integrated_rms(freq, dens)
     band = (freq >= 0.8 * fc) & (freq <= 1.2 * fc)
     if band.sum() < 10:
         raise BenchError("the noise sweep holds too few points around fc")

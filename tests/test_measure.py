@@ -190,3 +190,17 @@ def test_search_code_failures():
         measure.search_code(lambda code: 4.0e6 * 1.001 ** (code - 16), 4.3e6, max_runs=4)
     with pytest.raises(MeasureError):  # a dead filter gives no cutoff
         measure.search_code(lambda code: float("nan"), 4.3e6)
+
+
+def test_integrated_rms_known():
+    f = np.logspace(6, np.log10(20e6), 1301)
+    flat = np.full(len(f), 1e-6)                      # 1 uV/rtHz from 1 to 20 MHz
+    assert measure.integrated_rms(f, flat) == pytest.approx(1e-6 * math.sqrt(19e6), rel=1e-6)
+    # a density twice as high gives twice the rms, not four times
+    assert measure.integrated_rms(f, 2 * flat) == pytest.approx(2e-6 * math.sqrt(19e6), rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.integrated_rms(f[::-1], flat)          # falling frequencies
+    bad = flat.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.integrated_rms(f, bad)

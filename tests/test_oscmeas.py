@@ -141,17 +141,3 @@ def test_garbled_input_fails():
         oscmeas.frequency(t, v[::-1].copy(), 0, 10e-6, 0.5, -0.5)   # levels swapped
     with pytest.raises(MeasureError):
         oscmeas.frequency(t, 0 * v, 0, 10e-6, -0.5, 0.5)     # no crossings
-
-
-def test_integrated_rms_known():
-    f = np.logspace(6, np.log10(20e6), 1301)
-    flat = np.full(len(f), 1e-6)                      # 1 uV/rtHz from 1 to 20 MHz
-    assert oscmeas.integrated_rms(f, flat) == pytest.approx(1e-6 * math.sqrt(19e6), rel=1e-6)
-    # a density twice as high gives twice the rms, not four times
-    assert oscmeas.integrated_rms(f, 2 * flat) == pytest.approx(2e-6 * math.sqrt(19e6), rel=1e-6)
-    with pytest.raises(MeasureError):
-        oscmeas.integrated_rms(f[::-1], flat)          # falling frequencies
-    bad = flat.copy()
-    bad[3] = np.nan
-    with pytest.raises(MeasureError):
-        oscmeas.integrated_rms(f, bad)
