@@ -49,8 +49,9 @@ XPDBn dn sel bn vdd sg13_lv_pmos w=1u l=0.13u
 * capacitance when it turns on (+14 fF differential at tt). Set from n1's differential
 * admittance in the core at 1 GHz (scratch deck, tt, bench bias): normal 1.2365 pF, test mode
 * (tm_sw = tm_en = 1) 1.2364 pF with W = 2.1 um; 6 fF of n1 capacitance per um of W.
-* Whole filter with its own bias (testmode bench's AC): tt, code 14: 1.2396 / 1.2422 pF
-* (+0.21%); code 16: fast +0.33%, slow_hot +0.41% (R7: within 1%).
+* Whole filter with its own bias (testmode bench's AC, CI run of 24 Dec 2026 05:22, at each
+* corner's trim code): test against normal mode +0.015 % tt, +0.162 % slow_hot, -0.098 % fast
+* (R7: within 1 %).
 XDp1 vdd dp vdd vdd sg13_lv_pmos w=2.1u l=0.5u ng=2
 XDp2 vdd dp vdd vdd sg13_lv_pmos w=2.1u l=0.5u ng=2
 XDn1 vdd dn vdd vdd sg13_lv_pmos w=2.1u l=0.5u ng=2

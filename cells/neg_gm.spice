@@ -13,15 +13,16 @@
 *     ~ -24 uS per terminal per volt of differential input (tt);
 *   - a diode-connected pair (tail I_D = 8 uA, moderate inversion, gm/Id ~ 8.6 /V): +G_D =
 *     +gm_D/2 ~ +17 uS, linear over a much wider range.
-*   Small signal the cell is -(G_X - G_D): -5.2 uS at tt in the whole filter (testmode bench
-*   AC, code 14), against the resonator's own loss at n1 of 2.4 uS there (ratio 2.1, R6 asks
-*   >= 2 at the worst corner: not yet shown, see notes/failures-test.md). Large signal the cross-
-*   coupled pair compresses first (tanh of the weak-inversion pair, scale 2nVt ~ 70 mV), so the
-*   oscillation settles where G_X*N(A) = G_D + G_loss, N the pair's describing function
-*   (~0.7-0.8): the amplitude is set by the two tails' ratio and the pair's thermal voltage,
-*   hardly by the ladder's loss or the cells (R6). On a behavioural resonator (scratch: ideal
-*   C and G, losses 0.44 and 1.5 uS) it settled at 27.5-40 mV a side at tt, ss -20 C 1.08 V,
-*   ss 85 C 1.08 V and ff 85 C 1.32 V; not yet measured on the transistor ladder.
+*   Small signal the cell is -(G_X - G_D): -5.63 uS at tt in the whole filter against the
+*   resonator's own loss at n1 of 2.84 uS (ratio 1.98), -5.95 against 3.08 uS at fast, and
+*   -3.01 against 8.18 uS at slow_hot, where it does not start (testmode bench, CI run of
+*   24 Dec 2026 05:22; R6 asks >= 2 at the worst corner: not met, notes/failures.md). Large
+*   signal the cross-coupled pair compresses first (tanh of the weak-inversion pair, scale
+*   2nVt ~ 70 mV), so the oscillation settles where G_X*N(A) = G_D + G_loss, N the pair's
+*   describing function (~0.7-0.8): the amplitude is set by the two tails' ratio and the pair's
+*   thermal voltage, hardly by the ladder's loss or the cells (R6). Settled on the transistor
+*   ladder at 31.5 mV a side at tt and 38.0 mV at fast (same run); on a behavioural resonator
+*   (scratch: ideal C and G, losses 0.44 and 1.5 uS) at 27.5-40 mV at all four corners.
 *   The drains deliver I_X + I_D = 12 uA into n1 on average, returned to vss by two sinks of
 *   6 uA each from the vbn line, so the net DC current into n1 is only the mirrors' mismatch,
 *   which node 1's CM loop absorbs.
@@ -38,10 +39,11 @@ XIn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 XIp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * --- tail gate: vbp through a transmission gate when en = 1, vdd when en = 0 ---
+* switches 0.5/0.13, near minimum: they carry no DC current, only charge the tails' gates
 XTGn tg en vbp vss sg13_lv_nmos w=0.5u l=0.13u
 XTGp tg enb vbp vdd sg13_lv_pmos w=0.5u l=0.13u
 XTGu tg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* --- sink gate: vbn through a transmission gate when en = 1, vss when en = 0 ---
+* --- sink gate: vbn through a transmission gate when en = 1, vss when en = 0 (0.5/0.13, as above) ---
 XSGn sg en vbn vss sg13_lv_nmos w=0.5u l=0.13u
 XSGp sg enb vbn vdd sg13_lv_pmos w=0.5u l=0.13u
 XSGd sg enb vss vss sg13_lv_nmos w=0.5u l=0.13u

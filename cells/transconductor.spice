@@ -23,7 +23,7 @@
 *
 * Common mode. The cell also passes common mode on: per side dI/dVcm_in = -K(2 Vsd1 + dVc),
 * 235 uS at tt against G = 50 uS, and crossing a pair does not invert it, so neighbouring
-* integrators form a positive common-mode loop. Three measures (notes/failures-tc.md has the
+* integrators form a positive common-mode loop. Three measures (notes/failures.md has the
 * attempts that led here):
 *   1. feedforward: two saturated PMOS (gates inp, inn; source vc1; n-well vc2, as the cell's vc1
 *      devices) into a diode, mirrored into X sinks: input common mode up -> their current and
