@@ -635,3 +635,13 @@ ngspice 45 and the kit's models at the corner named.
 - Fix: the key leaves out the seed and comment lines; a sample's operating point starts from
   the nominal's power-up state, and only where that .op fails or is latched from its own
   power-up. mc: 16.1 core-minutes for 30 samples (CI run of 05:22).
+
+### The power-up transient stopped at ~11 us in half the mismatch samples (CI run of 04:36)
+- Symptom: with a 10 ns largest step (as in the startup bench) the power-up transient that
+  gives mc its operating point stopped with "timestep too small, trouble with node vdd" at
+  10.6-14.4 us in 11 of 30 samples at slow.
+- Cause: in those samples one node's common mode fell from ~0.7 V during power-up and the
+  cascodes of a cell beside it shut (a scratch rerun saving 10.8-11.4 us: xg43's cascode gates
+  went to vdd while n4 fell from 0.70 to 0.53 V); the step control could not follow the edge.
+- Fix: 5 ns largest step, and where that still stops, once more with 2 ns (benchlib.
+  power_up_nodeset); the power-up also ends at 15 us instead of 20 us to keep mc's time.
