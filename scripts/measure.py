@@ -104,10 +104,12 @@ def attenuation(freq, gain_db, f, ref=100e3):
     return gain_at(freq, gain_db, ref) - gain_at(freq, gain_db, f)
 
 
-def _check_wave(t, v, f):
+def check_wave(t, v, least=16):
+    """The arrays as floats: one length (least or more), finite, evenly sampled in rising time
+    (as ngspice's linearize writes them); else MeasureError."""
     t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 16:
-        raise MeasureError("time and value must be two 1-D arrays of one length, 16 or more")
+    if t.ndim != 1 or t.shape != v.shape or len(t) < least:
+        raise MeasureError(f"time and value must be two 1-D arrays of one length, {least} or more")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("a time or a value is not finite")
     step = np.diff(t)
@@ -115,6 +117,11 @@ def _check_wave(t, v, f):
         raise MeasureError("time must rise")
     if np.max(step) > 1.01 * np.min(step):
         raise MeasureError("the samples are not evenly spaced (use ngspice's linearize)")
+    return t, v
+
+
+def _check_wave(t, v, f):
+    t, v = check_wave(t, v)
     if f <= 0:
         raise MeasureError("the frequency must be positive")
     closed = (t[-1] - t[0]) * f

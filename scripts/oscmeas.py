@@ -26,26 +26,18 @@ Functions
 """
 
 import math
+import os
+import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
-class MeasureError(Exception):
-    """A measurement that could not be made: the bench must fail, not print a number."""
 
-
-def check_wave(t, v, least=16):
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < least:
-        raise MeasureError(f"time and value must be two 1-D arrays of one length, {least} or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("a time or a value is not finite")
-    step = np.diff(t)
-    if np.any(step <= 0):
-        raise MeasureError("time must rise")
-    if np.max(step) > 1.01 * np.min(step):
-        raise MeasureError("the samples are not evenly spaced (use ngspice's linearize)")
-    return t, v
+# the sweep and waveform measures share one error and one waveform check
+MeasureError = measure.MeasureError
+check_wave = measure.check_wave
 
 
 def envelope(t, v, period):
