@@ -89,18 +89,25 @@ def filter_deck(header, netlist, body, title="solway_filter bench", nodeset=""):
     return f"* {title}\n{header}\n.include {netlist}\n{includes}\n{nodeset}{body}\n.end\n"
 
 
-# The whole filter as the benches drive it: supply from {vdd}; inputs through 100 ohm a side
-# from a source at the common mode vcm_in = 0.26 V; each output into the ADC's 2 pF (cap_cmim,
-# 36.4 um square); test mode off unless a bench says otherwise.
-HARNESS = """
-.param vcm_in=0.26
-vsup vdd 0 {vdd}
-xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 tm_en tm_sw osc vdd 0 solway_filter
-rsp inp sigp 100
-rsn inn sign 100
-xcloadp outp 0 cap_cmim w=36.4u l=36.4u
-xcloadn outn 0 cap_cmim w=36.4u l=36.4u
-"""
+# The whole filter as the benches drive it (benches/harness.inc, shared with the plain decks):
+# supply from {vdd}, inputs through 100 ohm a side from the bench's nodes sigp and sign, each
+# output into the ADC's 2 pF; test mode off unless a bench says otherwise.
+HARNESS_PATH = os.path.join(ROOT, "benches", "harness.inc")
+
+
+def harness(path=HARNESS_PATH):
+    """The harness lines, read from benches/harness.inc; a missing or empty file fails."""
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except OSError as error:
+        raise BenchError(f"cannot read the harness: {error}") from None
+    if "xdut " not in text or "solway_filter" not in text:
+        raise BenchError(f"{path} does not instantiate solway_filter as xdut")
+    return "\n" + text
+
+
+HARNESS = harness()
 
 
 # Power-up of the whole filter as the startup bench drives it (supply 0 to vdd in 2 us through

@@ -202,3 +202,18 @@ def test_power_up_other_errors_are_not_retried(monkeypatch):
 
 LIVE_POINT = {"v(xdut.vc1)": 0.8373, "v(xdut.vc2)": 0.9477, "v(xdut.vcm)": 0.2703,
               "v(xdut.xcore.n1p)": 0.2791, "v(xdut.xcore.n1n)": 0.2789}
+
+
+def test_harness_is_read_from_the_deck_include():
+    text = benchlib.harness()
+    assert "xdut inp inn outp outn" in text and "vsup vdd 0 {vdd}" in text
+    assert text == benchlib.HARNESS
+
+
+def test_harness_missing_or_foreign_fails(tmp_path):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.harness(str(tmp_path / "none.inc"))
+    other = tmp_path / "other.inc"
+    other.write_text("* a harness of some other circuit\nvsup vdd 0 1.2\n")
+    with pytest.raises(benchlib.BenchError):
+        benchlib.harness(str(other))
