@@ -7,20 +7,17 @@ with the same corner's plain sections, and prints:
                minus that of the same corner without mismatch
   offset_mv    differential output offset (outp - outn) of this sample, zero differential
                input, no trim of offset
-Each operating point comes from .op guided by .nodeset from the end of a power-up
-(benchlib.power_up_nodeset: a start-up transient at code 16, uic): the nominal's own, and for the
-sample the nominal's state first, then, if the sample's .op from there fails or is not the
-working one, the sample's own power-up. At slow, mismatch samples' plain .op was seen to fail
-or to latch (n1, n3, n5 near 0.7 V, n2, n4 at 0 V). Where ngspice still reaches an operating
-point only through its transient fallback, the offset is taken at the end of a 2 us transient.
-The nominal is the same for every sample: it is simulated by the first sample run to need it
-and kept, with its power-up state, for the others (nominal_once).
+  dvc_mv       vc2 - vc1 of this sample (the servo's answer to the replica's own mismatch)
+The sample takes its operating point from its own power-up: a start-up transient at code 16
+with no .op (benchlib.power_up_nodeset), whose last point must be the working state, then an
+.op guided by .nodeset from it, which must be live too (benchlib.check_live). A sample whose
+power-up latches or dies fails the run, so the row fails. The nominal's .op starts from the
+sample's state and must be live as well; where it is not, from the nominal's own power-up.
+Where ngspice still reaches an operating point only through its transient fallback, the offset
+is taken at the end of a 2 us transient. Nothing is shared between the runs of the bench.
 """
 
-import hashlib
-import json
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -40,6 +37,8 @@ set num_threads=1
 op
 let off = v(outp) - v(outn)
 print off
+let dvc = v(xdut.vc2) - v(xdut.vc1)
+print dvc
 let n1cm_v = (v(xdut.xcore.n1p) + v(xdut.xcore.n1n))/2
 let vcm_v = v(xdut.vcm)
 print n1cm_v vcm_v
@@ -65,83 +64,45 @@ print offend
 """
 
 
-def sample(bench, header, name, start=None):
-    """(gain at 1 MHz in dB, offset in V, the .nodeset used) of this circuit (sample or nominal).
-
-    The operating point is an .op guided by .nodeset: from start (the nominal's power-up state)
-    if given and that .op is the working one; else from this circuit's own power-up (a start-up
-    transient with the same header, benchlib.power_up_nodeset)."""
+def operating_point(bench, header, name, nodeset):
+    """(gain at 1 MHz in dB, offset in V, vc2 - vc1 in V) from an .op guided by nodeset, which
+    must be the working one (benchlib.check_live)."""
     body = benchlib.HARNESS + BODY.format(trim=benchlib.trim_sources(CODE))
-
-    def at(nodeset, label):
-        text = benchlib.run(bench.dir, label, benchlib.filter_deck(header, bench.netlist, body, f"mc {label}", nodeset))
-        found = benchlib.values(text)
-        gain, offset = benchlib.need(found, "g1m"), benchlib.need(found, "off")
-        benchlib.check_live(found, gain, f"mc {label}")
-        if "Transient op finished" in text or "transient op" in text.lower():
-            tran = benchlib.HARNESS + TRAN.format(trim=benchlib.trim_sources(CODE))
-            text = benchlib.run(bench.dir, label + "_tran",
-                                benchlib.filter_deck(header, bench.netlist, tran, f"mc {label} offset", nodeset))
-            offset = benchlib.need(benchlib.values(text), "offend")
-            print(f"{label}: .op converged only through the transient fallback; offset from a 2 us transient")
-        return gain, offset
-
-    if start:
-        try:
-            return (*at(start, name), start)
-        except benchlib.BenchError as error:
-            print(f"{name}: from the nominal's power-up state: {error}; once more from its own power-up",
-                  file=sys.stderr)
-    nodeset = benchlib.power_up_nodeset(bench.dir, header, bench.netlist, CODE, name=f"power_up_{name}")
-    return (*at(nodeset, f"{name}_own" if start else name), nodeset)
+    text = benchlib.run(bench.dir, name, benchlib.filter_deck(header, bench.netlist, body, f"mc {name}", nodeset))
+    found = benchlib.values(text)
+    gain, offset, dvc = benchlib.need(found, "g1m"), benchlib.need(found, "off"), benchlib.need(found, "dvc")
+    benchlib.check_live(found, gain, f"mc {name}")
+    if "transient op" in text.lower():
+        tran = benchlib.HARNESS + TRAN.format(trim=benchlib.trim_sources(CODE))
+        text = benchlib.run(bench.dir, name + "_tran",
+                            benchlib.filter_deck(header, bench.netlist, tran, f"mc {name} offset", nodeset))
+        offset = benchlib.need(benchlib.values(text), "offend")
+        print(f"{name}: .op converged only through the transient fallback; offset from a 2 us transient")
+    return gain, offset, dvc
 
 
-def nominal_once(bench, header, measure=None, tops=benchlib.TOPS):
-    """The nominal's (gain, offset, .nodeset of its power-up state): the same for every sample of a
-    bench run, so the first run
-    to finish it leaves it in the bench's folder (the parent of this run's), under a key made of
-    everything that it depends on (header but its seed, cells, levels above, deck body, code); a later
-    sample with the same key takes it from there, and says so. A missing, garbled or other-key
-    file is recomputed. measure(bench, header, name) -> (gain, offset, nodeset), by default sample()."""
-    measure = measure or sample
-    digest = hashlib.sha256()
-    # the header without its comment lines and the sample's seed (a run without mismatch does not
-    # draw from it): else every sample would have a key of its own
-    plain = "\n".join(re.sub(r"\bseed=\S+\s*", "", line) for line in header.splitlines() if not line.startswith("*"))
-    for part in [plain, BODY, TRAN, str(CODE), benchlib.POWER_UP]:
-        digest.update(part.encode())
-    for path in [bench.netlist] + [os.path.join(benchlib.ROOT, top) for top in tops]:
-        with open(path, "rb") as stream:
-            digest.update(stream.read())
-    key = digest.hexdigest()
-    path = os.path.join(os.path.dirname(os.path.abspath(bench.dir)), "mc_nominal.json")
-    try:
-        with open(path) as stream:
-            kept = json.load(stream)
-        if kept["key"] == key:
-            print(f"nominal: taken from {kept['run']} of this bench run (same key {key[:12]})")
-            return float(kept["gain"]), float(kept["offset"]), str(kept["nodeset"])
-    except (OSError, ValueError, KeyError, TypeError):
-        pass
-    gain, offset, nodeset = measure(bench, header, "nominal")
-    temp = f"{path}.{os.getpid()}"
-    with open(temp, "w") as stream:
-        json.dump({"key": key, "run": os.path.basename(os.path.abspath(bench.dir)), "gain": gain, "offset": offset,
-                   "nodeset": nodeset}, stream)
-    os.replace(temp, path)
-    return gain, offset, nodeset
+def own_power_up(bench, header, name):
+    return benchlib.power_up_nodeset(bench.dir, header, bench.netlist, CODE, name=f"power_up_{name}")
 
 
 def body():
     bench = benchlib.Signoff()
+    state = own_power_up(bench, bench.header, "sample")
+    gain, offset, dvc = operating_point(bench, bench.header, "sample", state)
+    # the nominal's .op starts from the sample's state, its own power-up only where that fails
     nominal = benchlib.nominal_header(bench.header)
-    gain0, offset0, start = nominal_once(bench, nominal)
-    gain, offset, _ = sample(bench, bench.header, "sample", start)
+    try:
+        gain0, offset0, dvc0 = operating_point(bench, nominal, "nominal", state)
+    except BenchError as error:
+        print(f"nominal from the sample's state: {error}; once more from its own power-up", file=sys.stderr)
+        gain0, offset0, dvc0 = operating_point(bench, nominal, "nominal_own", own_power_up(bench, nominal, "nominal"))
     print(f"gain_1m_db = {gain:.6g}")
     print(f"gain_nominal_1m_db = {gain0:.6g}")
     print(f"offset_nominal_mv = {offset0 * 1e3:.6g}")
+    print(f"dvc_nominal_mv = {dvc0 * 1e3:.6g}")
     print(f"gain_dev_db = {gain - gain0:.6g}")
     print(f"offset_mv = {offset * 1e3:.6g}")
+    print(f"dvc_mv = {dvc * 1e3:.6g}")
 
 
 if __name__ == "__main__":
