@@ -5,22 +5,24 @@ one net cmk: one common-mode loop a node. The cell passes common mode on (per si
 K(2 Vsd1 + dVc) against K dVc differential) and crossing a pair does not invert it, so
 neighbouring nodes form a common-mode loop of their own: each loop is therefore measured in the
 complete filter (solway_filter: bias_gen, the replica, solway_core with every neighbour, the
-muxes, neg_gm off, the comparator and the output buffer into its 2 pF loads; trim code 16).
+muxes, neg_gm off, the comparator and the output buffer into its 2 pF loads), at the corner's
+trimmed code (the trim bench's search, scripts/trim.py: 27 C and 1.2 V at the corner's process
+and passives, then held), since dVc and the cells' operating points move with the code.
 
 1. Loop gains (loopgain.py, double injection): each cmk is broken in turn inside xdut.xcore,
    side A the cmo pins (the CMFB amplifiers' outputs and the net's wire load), side B the cmi
-   pins (the gates of the X sinks), with the other four loops closed. Prints `pm_deg = X` for
-   each node (cm1 .. cm5) and, as extra figures, f_cross_mhz_cmK. Joint modes, all five broken
-   and driven together (exact for an eigenvector of the coupling, a look otherwise):
-   pm_same_deg (all in one sign) and pm_alt_deg (alternating signs), with their crossovers,
-   printed only where loopgain.py can decide a margin (the reason goes to stderr otherwise):
-   a look, judged by no row.
+   pins (the gates of the X sinks), with the other four loops closed; and the joint modes, all
+   five broken and driven together, in one sign (same) and in alternating signs (alt). pm_deg
+   is printed for each of the seven, so the row takes the least of single and joint modes;
+   each also as pm_cmK_deg, pm_same_deg, pm_alt_deg with its crossover f_cross_mhz_NAME.
+   A loop or mode whose margin can't be decided fails the bench.
 2. Common-mode step on the whole filter: the input common mode steps by +20 mV (1 ns edges,
    through the 100 ohm source resistors) at 1 us; over the next 2 us, for each node the common
    mode's deviation from its final value: cm_step_ring_pct (largest excursion opposite to the
    first, over the first, in percent, worst node) and cm_step_settle_ns (time after the step
-   when every node's common mode is last more than 0.2 mV from its final value).
-Any failed run, or a margin that can't be decided, exits non-zero with nothing printed.
+   when every node's common mode is last more than 0.2 mV from its final value). Before the
+   step every node's common mode must lie within 0.1 V of vcm (the operating point that the
+   loop analysis shares is the working one), or the bench fails.
 """
 
 import os
@@ -31,6 +33,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
 import loopgain  # noqa: E402
+import trim  # noqa: E402
 from benchlib import BenchError  # noqa: E402
 from loopgain import Break, LoopError, Mode  # noqa: E402
 
@@ -54,8 +57,8 @@ MODES = [Mode("same", {f"cm{k}": 1 for k in NODES}),
          Mode("alt", {f"cm{k}": (1 if k % 2 else -1) for k in NODES})]
 
 
-def loop_deck(bench):
-    body = benchlib.HARNESS + STATIC.format(trim=benchlib.trim_sources(16)) + \
+def loop_deck(bench, code):
+    body = benchlib.HARNESS + STATIC.format(trim=benchlib.trim_sources(code)) + \
         "vip sigp 0 dc {vcm_in}\nvin sign 0 dc {vcm_in}\n"
     return benchlib.filter_deck(bench.header, bench.netlist, body, "cmfb bench: common-mode loops")
 
@@ -101,12 +104,13 @@ def step_figures(t, cms, t_step=1e-6):
     return ring, settle * 1e9
 
 
-def step(bench):
+def step(bench, code):
     names = [f"cm{k}" for k in NODES]
     lets = "\n".join(f"let {n} = (v(xdut.xcore.n{k}p) + v(xdut.xcore.n{k}n)) / 2" for n, k in zip(names, NODES))
+    lets += "\nlet vcmref = v(xdut.vcm)"
     out = "cmstep.txt"
-    body = benchlib.HARNESS + STATIC.format(trim=benchlib.trim_sources(16)) + \
-        STEP_BODY.format(lets=lets, out=out, vecs=" ".join(names))
+    body = benchlib.HARNESS + STATIC.format(trim=benchlib.trim_sources(code)) + \
+        STEP_BODY.format(lets=lets, out=out, vecs=" ".join(names + ["vcmref"]))
     deck = benchlib.filter_deck(bench.header, bench.netlist, body, "cmfb bench: common-mode step")
     benchlib.run(bench.dir, "cmstep", deck)
     path = os.path.join(bench.dir, out)
@@ -114,30 +118,42 @@ def step(bench):
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2 * len(names):
-        raise BenchError(f"{path}: expected {2 * len(names)} columns")
-    return step_figures(data[:, 0], data[:, 1::2].T)
+    if data.ndim != 2 or data.shape[1] != 2 * (len(names) + 1):
+        raise BenchError(f"{path}: expected {2 * (len(names) + 1)} columns")
+    t, cms, vcm = data[:, 0], data[:, 1:-2:2].T, data[:, -1]
+    check_working(t, cms, vcm)
+    return step_figures(t, cms)
+
+
+def check_working(t, cms, vcm, t_step=1e-6, tolerance=0.1):
+    """Every node's common mode within tolerance of vcm before the step, else BenchError."""
+    before = np.asarray(t) < t_step
+    if before.sum() < 2:
+        raise BenchError("the step waveform holds nothing before the step")
+    offsets = [float(np.mean(cm[before] - vcm[before])) for cm in np.atleast_2d(cms)]
+    worst = max(offsets, key=abs)
+    if not abs(worst) <= tolerance:
+        raise BenchError(f"not the working operating point: a node's common mode sits {1e3 * worst:.0f} mV "
+                         f"from vcm before the step")
 
 
 def body():
     bench = benchlib.Signoff()
+    code, tried = trim.search(bench)
+    print("searched codes (27 C, 1.2 V): " + ", ".join(f"{c}: {f / 1e6:.4f} MHz" for c, f in sorted(tried.items())))
     try:
-        res = loopgain.analyse(loop_deck(bench), BREAKS, bench.dir, label="cmloops", fstart=1e4, fstop=3e9,
-                               points=25, modes=MODES, runner=loopgain.run_ngspice, strict=False)
-        loopgain.worst([res[b.name] for b in BREAKS])  # every node must have a margin
+        res = loopgain.analyse(loop_deck(bench, code), BREAKS, bench.dir, label="cmloops", fstart=1e4, fstop=3e9,
+                               points=25, modes=MODES, runner=loopgain.run_ngspice, strict=True)
     except LoopError as error:
         raise BenchError(str(error)) from None
-    ring, settle = step(bench)
-    for k in NODES:
-        r = res[f"cm{k}"]
-        print(f"pm_deg = {r.pm_deg:.2f}")
-        print(f"f_cross_mhz_cm{k} = {r.f_cross / 1e6:.4g}")
-    for name in ("same", "alt"):
-        if res[name].error:
-            print(f"cmfb: joint mode '{name}' has no margin: {res[name].error}", file=sys.stderr)
-            continue
+    ring, settle = step(bench, code)
+    names = [b.name for b in BREAKS] + [m.name for m in MODES]
+    print(f"trim_code = {code}")
+    for name in names:
         print(f"pm_{name}_deg = {res[name].pm_deg:.2f}")
         print(f"f_cross_mhz_{name} = {res[name].f_cross / 1e6:.4g}")
+    for name in names:
+        print(f"pm_deg = {res[name].pm_deg:.2f}")
     print(f"cm_step_ring_pct = {ring:.3g}")
     print(f"cm_step_settle_ns = {settle:.4g}")
 

@@ -72,3 +72,27 @@ def test_gm_deck_parts(tmp_path):
         loops_cascode.gm_parts(str(broken))
     with pytest.raises(LoopError, match="cannot read"):
         loops_cascode.gm_parts(str(tmp_path / "missing.sp"))
+
+
+def working_case(offset_first, offset_last):
+    t = np.linspace(0, 3e-6, 301)
+    vcm = np.full_like(t, 0.27)
+    cms = np.vstack([vcm + offset_first] + [vcm + 0.005] * 3 + [vcm + offset_last])
+    return t, cms, vcm
+
+
+def test_working_state_passes():
+    cmfb.check_working(*working_case(0.01, -0.02))
+
+
+def test_latched_node_fails_in_either_place():
+    for case in (working_case(0.25, 0.0), working_case(0.0, -0.25)):
+        with pytest.raises(cmfb.BenchError):
+            cmfb.check_working(*case)
+
+
+def test_no_samples_before_the_step_fails():
+    t = np.linspace(1e-6, 3e-6, 201)
+    vcm = np.full_like(t, 0.27)
+    with pytest.raises(cmfb.BenchError):
+        cmfb.check_working(t, np.vstack([vcm] * 5), vcm)
