@@ -2,6 +2,7 @@
 #   make        build the logic and run the whole-circuit function bench at typical
 #   make test   what CI runs: build, the measurement scripts' tests, signoff, the pending list
 #   make sim BENCH=gm CORNER=slow     one bench at one corner while designing
+#   make crossings                    the benches at the crossings of the ranges (outside CI)
 SHELL  := /bin/bash
 CONFIG := signoff/solway.toml
 VENV   := build/venv
@@ -14,7 +15,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 .PHONY: all test unit signoff pending sim venv logic clean
 
 all: venv logic
-	signoff sim $(CONFIG) func --corner tt
+	@echo "start tt func"
+	@signoff sim $(CONFIG) func --corner tt && echo "end   tt func: done" || { echo "end   tt func: FAILED"; exit 1; }
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -24,6 +26,7 @@ $(VENV)/.installed: requirements.txt
 
 # The test-mode counter as a d_cosim library (target `logic`).
 include mk/logic.mk
+include mk/crossings.mk
 
 unit: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
@@ -38,7 +41,9 @@ pending:
 test: venv logic unit signoff pending
 
 sim: venv logic
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	@echo "start $(CORNER) $(BENCH)"
+	@signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) && echo "end   $(CORNER) $(BENCH): done" \
+	  || { echo "end   $(CORNER) $(BENCH): FAILED"; exit 1; }
 
 clean:
 	rm -rf build
