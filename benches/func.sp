@@ -27,7 +27,9 @@ vin2 mn 0 0 sin({vcm_in} -0.0375 16meg)
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
-tran 0.25n 4u 2u 0.25n
+* 0.5 ns steps: the 16 MHz gain reads ~0.7 dB higher (selectivity lower) than with 0.25 ns,
+* in half the time
+tran 0.5n 4u 2u 0.5n
 linearize
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
