@@ -40,7 +40,7 @@ rte tm_en 0 1k
 rts tm_sw 0 1k
 
 .control
-save v(xdut.vc1) v(xdut.vc2) v(xdut.vcm) v(xdut.vx) v(xdut.vbn) v(xdut.vbo) v(xdut.vbp)
+save v(xdut.vc1) v(xdut.vc2) v(xdut.vcm) v(xdut.vx) v(xdut.vbn) v(xdut.xbias.vbo) v(xdut.vbp)
 save v(xdut.xcore.n1p) v(xdut.xcore.n1n) v(xdut.xcore.n2p) v(xdut.xcore.n2n) v(xdut.xcore.n3p)
 save v(xdut.xcore.n3n) v(xdut.xcore.n4p) v(xdut.xcore.n4n) v(xdut.xcore.n5p) v(xdut.xcore.n5n)
 tran 10n 40u uic
@@ -54,7 +54,7 @@ let s3 = v(xdut.vc2) - v(xdut.vc1)
 let s4 = v(xdut.vcm)
 let s5 = v(xdut.vx)
 let s6 = v(xdut.vbn)
-let s7 = v(xdut.vbo)
+let s7 = v(xdut.xbias.vbo)
 let s8 = v(xdut.vbp)
 let s9 = (v(xdut.xcore.n1p) + v(xdut.xcore.n1n)) / 2
 let s10 = (v(xdut.xcore.n2p) + v(xdut.xcore.n2n)) / 2

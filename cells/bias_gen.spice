@@ -66,7 +66,7 @@
 *   ~32 uA (31.5 uA measured at tt in the whole filter; budget 200 uA plus the replica). The pass
 *   devices carry the cells' rail currents.
 
-.subckt bias_gen trim4 trim3 trim2 trim1 trim0 vc1 vc2 vcm vx vbn vbo vbp rin_p rin_n rout_p rout_n vdd vss
+.subckt bias_gen trim4 trim3 trim2 trim1 trim0 vc1 vc2 vcm vx vbn vbp rin_p rin_n rout_p rout_n vdd vss
 
 * ---------------- divider: vcm and gt (V_s above vcm) ----------------
 * 120 kohm in all (10 uA at 1.2 V): 27k / 18.84k / 74.16k, w = 1 um rppd

@@ -28,7 +28,7 @@
 * 1% of the half's value plus 2 fF, as kit cparasitic.
 * The nodes' common-mode capacitance is the transconductors' own grounded MIM (their CMFB's).
 
-.subckt solway_core inp inn outp outn tm_en tm_sw osc vc1 vc2 vcm vx vbn vbo vbp vdd vss
+.subckt solway_core inp inn outp outn tm_en tm_sw osc vc1 vc2 vcm vx vbn vbp vdd vss
 
 * --- test-mode select: sel = tm_sw buffered, selb its complement (real edges, kit devices) ---
 * first inverter W 1u/0.5u (n/p), second 2u/1u: drives six transmission-gate gates per line.
@@ -45,21 +45,21 @@ xmux_s n1p n1n vcm vcm gs_p gs_n sel selb vdd vss input_mux
 xmux_32 n3p n3n vcm vcm g32_p g32_n sel selb vdd vss input_mux
 
 * --- node 1: G_in (+), G_s (-, self), G21 (-) ---
-xg_in gin_p gin_n n1p n1n cm1 cm1 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
-xg_s gs_p gs_n n1n n1p cm1 cm1 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
-xg21 n2p n2n n1n n1p cm1 cm1 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
+xg_in gin_p gin_n n1p n1n cm1 cm1 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
+xg_s gs_p gs_n n1n n1p cm1 cm1 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
+xg21 n2p n2n n1n n1p cm1 cm1 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
 * --- node 2: G12 (+), G32 (-) ---
-xg12 n1p n1n n2p n2n cm2 cm2 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
-xg32 g32_p g32_n n2n n2p cm2 cm2 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
+xg12 n1p n1n n2p n2n cm2 cm2 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
+xg32 g32_p g32_n n2n n2p cm2 cm2 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
 * --- node 3: G23 (+), G43 (-) ---
-xg23 n2p n2n n3p n3n cm3 cm3 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
-xg43 n4p n4n n3n n3p cm3 cm3 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
+xg23 n2p n2n n3p n3n cm3 cm3 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
+xg43 n4p n4n n3n n3p cm3 cm3 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
 * --- node 4: G34 (+), G54 (-) ---
-xg34 n3p n3n n4p n4n cm4 cm4 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
-xg54 n5p n5n n4n n4p cm4 cm4 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
+xg34 n3p n3n n4p n4n cm4 cm4 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
+xg54 n5p n5n n4n n4p cm4 cm4 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
 * --- node 5: G45 (+), G_L (-, self) ---
-xg45 n4p n4n n5p n5n cm5 cm5 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
-xg_l n5p n5n n5n n5p cm5 cm5 vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
+xg45 n4p n4n n5p n5n cm5 cm5 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
+xg_l n5p n5n n5n n5p cm5 cm5 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
 
 * --- node capacitors: two antiparallel MIM halves a node, each with its bottom plate ---
 * n1: C = 1.144 pF, of which 0.762 pF is on the node already (three cells' grounded MIM,

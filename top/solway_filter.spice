@@ -15,9 +15,9 @@
 * rppd load, and its cmo and cmi are tied (its own common-mode loop, as each integrator node's).
 
 .subckt solway_filter inp inn outp outn trim4 trim3 trim2 trim1 trim0 tm_en tm_sw osc vdd vss
-xbias trim4 trim3 trim2 trim1 trim0 vc1 vc2 vcm vx vbn vbo vbp rin_p rin_n rout_p rout_n vdd vss bias_gen
-xrep rin_p rin_n rout_p rout_n rep_cm rep_cm vc1 vc2 vcm vx vbn vbo vbp vdd vss transconductor
-xcore inp inn outp outn tm_en tm_sw osc vc1 vc2 vcm vx vbn vbo vbp vdd vss solway_core
+xbias trim4 trim3 trim2 trim1 trim0 vc1 vc2 vcm vx vbn vbp rin_p rin_n rout_p rout_n vdd vss bias_gen
+xrep rin_p rin_n rout_p rout_n rep_cm rep_cm vc1 vc2 vcm vx vbn vbp vdd vss transconductor
+xcore inp inn outp outn tm_en tm_sw osc vc1 vc2 vcm vx vbn vbp vdd vss solway_core
 * estimated wire loads: rails and bias lines run along the twelve cells (~300 um of Metal3,
 * ~30 fF each); the replica's short nets beside bias_gen
 XWvc1 vc1 vss cparasitic c=30f
@@ -25,7 +25,6 @@ XWvc2 vc2 vss cparasitic c=30f
 XWvcm vcm vss cparasitic c=30f
 XWvx vx vss cparasitic c=30f
 XWvbn vbn vss cparasitic c=30f
-XWvbo vbo vss cparasitic c=30f
 XWvbp vbp vss cparasitic c=30f
 XWrcm rep_cm vss cparasitic c=3f
 XWrip rin_p vss cparasitic c=3f
