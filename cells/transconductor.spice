@@ -24,8 +24,10 @@ XSa x1 d vss vss sg13_lv_nmos w=4.5u l=2u
 XSb x2 d vss vss sg13_lv_nmos w=4.5u l=2u
 * output sinks: most of what the cascode passes, so the output's common-mode current stays
 * near zero at any input level
-XOa outp d vss vss sg13_lv_nmos w=3u l=2u
-XOb outn d vss vss sg13_lv_nmos w=3u l=2u
+XOa1 so3 d vss vss sg13_lv_nmos w=3u l=2u
+XOa2 outp d so3 vss sg13_lv_nmos w=12u l=0.5u
+XOb1 so4 d vss vss sg13_lv_nmos w=3u l=2u
+XOb2 outn d so4 vss sg13_lv_nmos w=12u l=0.5u
 
 * local common-mode loop: small X sinks around the replica's estimate
 XMLa x1 cml vss vss sg13_lv_nmos w=2u l=2u
@@ -38,9 +40,9 @@ XMCb outn g2 x2 x2 sg13_lv_pmos w=8u l=0.3u ng=2
 * trim sinks of the shared loop: cmi on the top device sets the current, at most 0.6 of the
 * tracking current through the bottom one, so their range scales with the cell
 XMSa1 ss1 d vss vss sg13_lv_nmos w=3u l=2u
-XMSa2 outp cmi ss1 vss sg13_lv_nmos w=6u l=0.5u
+XMSa2 outp cmi ss1 vss sg13_lv_nmos w=12u l=1u
 XMSb1 ss2 d vss vss sg13_lv_nmos w=3u l=2u
-XMSb2 outn cmi ss2 vss sg13_lv_nmos w=6u l=0.5u
+XMSb2 outn cmi ss2 vss sg13_lv_nmos w=12u l=1u
 
 * cascode amplifier for x1: large pair and mirrors for offset and noise
 XMA1a a1a x1 t1 vss sg13_lv_nmos w=8u l=2u
