@@ -57,6 +57,9 @@ XDp2 vdd dp vdd vdd sg13_lv_pmos w=2.1u l=0.5u ng=2
 XDn1 vdd dn vdd vdd sg13_lv_pmos w=2.1u l=0.5u ng=2
 XDn2 vdd dn vdd vdd sg13_lv_pmos w=2.1u l=0.5u ng=2
 
+XDCp dp vss cap_cmim w=8.1u l=8.1u
+XDCn dn vss cap_cmim w=8.1u l=8.1u
+
 * --- estimated wire loads ---
 XCW1 outp vss cparasitic c=2f
 XCW2 outn vss cparasitic c=2f

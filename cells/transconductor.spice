@@ -16,18 +16,19 @@ XR4 y inp vc2 vc2 sg13_lv_pmos w=1.35u l=0.5u
 * replica cascodes on the cell cascodes' gates at their current density hold y at vx
 XYa d g1 y y sg13_lv_pmos w=5u l=0.3u ng=2
 XYb d g2 y y sg13_lv_pmos w=5u l=0.3u ng=2
-* mirror input, moderate inversion so that d leaves the replica cascodes room at slow
-XD d d vss vss sg13_lv_nmos w=5u l=2u
+* mirror input at a low current density: d sits low, so the output sinks stay saturated with
+* the outputs at 0.24 V (slow_hot); L = 1 um keeps d's node fast for the common-mode path
+XD d d vss vss sg13_lv_nmos w=5u l=1u
 
-* X sinks: half the cell current (0.85 of d's width: their drains sit higher); long for matching
-XSa x1 d vss vss sg13_lv_nmos w=4.5u l=2u
-XSb x2 d vss vss sg13_lv_nmos w=4.5u l=2u
+* X sinks: about half the cell current (0.9 of d's width: their drains sit higher)
+XSa x1 d vss vss sg13_lv_nmos w=4.5u l=1u
+XSb x2 d vss vss sg13_lv_nmos w=4.5u l=1u
 * output sinks: most of what the cascode passes, so the output's common-mode current stays
 * near zero at any input level
-XOa1 so3 d vss vss sg13_lv_nmos w=3u l=2u
-XOa2 outp d so3 vss sg13_lv_nmos w=12u l=0.5u
-XOb1 so4 d vss vss sg13_lv_nmos w=3u l=2u
-XOb2 outn d so4 vss sg13_lv_nmos w=12u l=0.5u
+XOa1 so3 d vss vss sg13_lv_nmos w=3u l=1u
+XOa2 outp d so3 vss sg13_lv_nmos w=16u l=0.5u ng=2
+XOb1 so4 d vss vss sg13_lv_nmos w=3u l=1u
+XOb2 outn d so4 vss sg13_lv_nmos w=16u l=0.5u ng=2
 
 * local common-mode loop: small X sinks around the replica's estimate
 XMLa x1 cml vss vss sg13_lv_nmos w=2u l=2u
@@ -39,32 +40,33 @@ XMCb outn g2 x2 x2 sg13_lv_pmos w=8u l=0.3u ng=2
 
 * trim sinks of the shared loop: cmi on the top device sets the current, at most 0.6 of the
 * tracking current through the bottom one, so their range scales with the cell
-XMSa1 ss1 d vss vss sg13_lv_nmos w=3u l=2u
+XMSa1 ss1 d vss vss sg13_lv_nmos w=3u l=1u
 XMSa2 outp cmi ss1 vss sg13_lv_nmos w=12u l=1u
-XMSb1 ss2 d vss vss sg13_lv_nmos w=3u l=2u
+XMSb1 ss2 d vss vss sg13_lv_nmos w=3u l=1u
 XMSb2 outn cmi ss2 vss sg13_lv_nmos w=12u l=1u
 
-* cascode amplifier for x1: large pair and mirrors for offset and noise
+* cascode amplifier for x1: large pair for offset and noise; mirrors at L = 0.5 um keep their
+* poles well above the loop's crossover
 XMA1a a1a x1 t1 vss sg13_lv_nmos w=8u l=2u
 XMA2a a2a vx t1 vss sg13_lv_nmos w=8u l=2u
 XMTa t1 vbn vss vss sg13_lv_nmos w=3u l=1u
-XPA1a a1a a1a vdd vdd sg13_lv_pmos w=3u l=1u
-XPA2a a2a a2a vdd vdd sg13_lv_pmos w=3u l=1u
-XPO1a m1 a1a vdd vdd sg13_lv_pmos w=3u l=1u
-XPO2a g1 a2a vdd vdd sg13_lv_pmos w=3u l=1u
-XNMa m1 m1 vss vss sg13_lv_nmos w=3u l=1u
-XNOa g1 m1 vss vss sg13_lv_nmos w=3u l=1u
+XPA1a a1a a1a vdd vdd sg13_lv_pmos w=3u l=0.5u
+XPA2a a2a a2a vdd vdd sg13_lv_pmos w=3u l=0.5u
+XPO1a m1 a1a vdd vdd sg13_lv_pmos w=3u l=0.5u
+XPO2a g1 a2a vdd vdd sg13_lv_pmos w=3u l=0.5u
+XNMa m1 m1 vss vss sg13_lv_nmos w=3u l=0.5u
+XNOa g1 m1 vss vss sg13_lv_nmos w=3u l=0.5u
 
 * cascode amplifier for x2
 XMA1b a1b x2 t2 vss sg13_lv_nmos w=8u l=2u
 XMA2b a2b vx t2 vss sg13_lv_nmos w=8u l=2u
 XMTb t2 vbn vss vss sg13_lv_nmos w=3u l=1u
-XPA1b a1b a1b vdd vdd sg13_lv_pmos w=3u l=1u
-XPA2b a2b a2b vdd vdd sg13_lv_pmos w=3u l=1u
-XPO1b m2 a1b vdd vdd sg13_lv_pmos w=3u l=1u
-XPO2b g2 a2b vdd vdd sg13_lv_pmos w=3u l=1u
-XNMb m2 m2 vss vss sg13_lv_nmos w=3u l=1u
-XNOb g2 m2 vss vss sg13_lv_nmos w=3u l=1u
+XPA1b a1b a1b vdd vdd sg13_lv_pmos w=3u l=0.5u
+XPA2b a2b a2b vdd vdd sg13_lv_pmos w=3u l=0.5u
+XPO1b m2 a1b vdd vdd sg13_lv_pmos w=3u l=0.5u
+XPO2b g2 a2b vdd vdd sg13_lv_pmos w=3u l=0.5u
+XNMb m2 m2 vss vss sg13_lv_nmos w=3u l=0.5u
+XNOb g2 m2 vss vss sg13_lv_nmos w=3u l=0.5u
 
 * CMFB: two PMOS pairs sense the outputs against vcm; the vcm side splits 1 : 5 between the
 * shared integrator (cmo) and the local diode (cml)
@@ -83,9 +85,16 @@ XCI cmo vss cap_cmim w=16.25u l=16.25u
 XKL cml cml vss vss sg13_lv_nmos w=1u l=2u
 XKX cml vbn vss vss sg13_lv_nmos w=1.5u l=1u
 
+* phase lead: the regulated cascodes' finite loop gain at 4.3 MHz lags G, which peaks the band
+* edge and lifts fc above the n1-n2 resonance; a MIM from each input gate to the X node it
+* drives takes most of the lag back (a MIM from input to output would not: the two cells
+* between a pair of nodes make it a bridge of equal capacitors)
+XCXa inp x1 cap_cmim w=8.1u l=8.1u
+XCXb inn x2 cap_cmim w=8.1u l=8.1u
+
 * cascode loops' dominant pole
-XCC1 g1 vss cap_cmim w=5.7u l=5.7u
-XCC2 g2 vss cap_cmim w=5.7u l=5.7u
+XCC1 g1 vss cap_cmim w=7u l=7u
+XCC2 g2 vss cap_cmim w=7u l=7u
 
 * grounded MIM a side for the common-mode loops
 XCGp outp vss cap_cmim w=16.25u l=16.25u

@@ -19,6 +19,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
+import copies  # noqa: E402
 import measure  # noqa: E402
 from benchlib import BenchError  # noqa: E402
 
@@ -28,10 +29,6 @@ MAX_RUNS = 8
 TRIODE = ["xm1a", "xm2a", "xm1b", "xm2b"]
 SATURATED = ["xmca", "xmcb", "xma1a", "xma2a", "xmta", "xpa1a", "xpa2a", "xpo1a", "xpo2a", "xnma", "xnoa",
              "xma1b", "xma2b", "xmtb", "xpa1b", "xpa2b", "xpo1b", "xpo2b", "xnmb", "xnob"]
-# the DUT's ports as wired in benches/gm.sp
-PORTS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "cmo": "cmn", "cmi": "cmn",
-         "vc1": "vc1_d", "vc2": "vc2_d", "vcm": "vcm", "vx": "vx", "vbn": "vbn", "vbp": "vbp",
-         "vdd": "vdd_d", "vss": "0"}
 
 SEARCH = """
 .control
@@ -78,39 +75,21 @@ def with_code(text, code):
     return text
 
 
-def devices(path=CELL):
-    """{name: (model, d, g, s, b, size text)} of the MOS devices in the cell's schematic."""
+def dut_levels(circuit_text):
+    """The DUT's one level for copies.resolve: its ports and its nets in gm.sp."""
+    lines = [line.split() for line in circuit_text.splitlines() if re.match(r"(?i)^xdut\s", line)]
+    if len(lines) != 1 or lines[0][-1].lower() != "transconductor":
+        raise BenchError(f"{DECK}: expected one line 'xdut ... transconductor'")
     try:
-        with open(path) as stream:
-            text = stream.read()
+        with open(CELL) as stream:
+            ports = copies.subckt_ports(stream.read(), "transconductor")
     except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    found = {}
-    for name, d, g, s, b, model, size in re.findall(
-            r"(?m)^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", text):
-        found[name.lower()] = (model, d, g, s, b, size)
-    return found
-
-
-def copies(names, cell):
-    """Bench copies of the named cell devices, terminals driven from the DUT's nets."""
-    lines = []
-    for name in names:
-        if name not in cell:
-            raise BenchError(f"no device {name} in {CELL}")
-        model, *terminals, size = cell[name]
-        nodes = []
-        for role, net in zip("dgsb", terminals):
-            node = f"cp_{name}_{role}"
-            source = PORTS.get(net.lower(), f"xdut.{net.lower()}")
-            lines.append(f"ecp_{name}_{role} {node} 0 {source} 0 1")
-            nodes.append(node)
-        lines.append(f"xcp_{name} {' '.join(nodes)} {model} {size}")
-    return "\n".join(lines)
+        raise BenchError(f"cannot read {CELL}: {error}") from None
+    return [copies.Level("xdut", ports, [net.lower() for net in lines[0][1:-1]])]
 
 
 def quantity(name, cell, what):
-    return f"@n.xcp_{name}.n{cell[name][0]}[{what}]"
+    return copies.quantity(name, cell[name][0], what)
 
 
 def sweep_control(cell):
@@ -130,38 +109,48 @@ def deck(bench, body, control, title):
     return f"* {title}\n{bench.header}\n.include {bench.netlist}\n{body}\n{control}\n.end\n"
 
 
-def body():
-    bench = benchlib.Signoff()
+def read_deck(path=DECK):
+    """gm.sp's circuit and control block (see circuit)."""
     try:
-        with open(DECK) as stream:
+        with open(path) as stream:
             text = stream.read()
     except OSError as error:
-        raise BenchError(f"cannot read {DECK}: {error}") from None
-    circuit_text, control = circuit(text)
+        raise BenchError(f"cannot read {path}: {error}") from None
+    return circuit(text)
+
+
+def trimmed(folder, header, netlist, circuit_text):
+    """(code, circuit at code, {code: G}): the trim code whose G lies nearest 50 uS x C/C_typ."""
     target = {}
-
-    def g_at(code):
-        log = benchlib.run(bench.dir, f"search_code{code}",
-                           deck(bench, with_code(circuit_text, code), SEARCH, f"gm search, code {code}"))
-        found = benchlib.values(log)
-        target["us"] = benchlib.need(found, "gm_target_us")
-        return benchlib.need(found, "g_us")
-
-    # G rises with the code as fc does, so the trim search's rule picks the code
     tried = {}
 
     def g_of(code):
         if code not in tried:
-            tried[code] = g_at(code)
+            text = with_code(circuit_text, code)
+            log = benchlib.run(folder, f"search_code{code}",
+                               f"* gm search, code {code}\n{header}\n.include {netlist}\n{text}\n{SEARCH}\n.end\n")
+            found = benchlib.values(log)
+            target["us"] = benchlib.need(found, "gm_target_us")
+            tried[code] = benchlib.need(found, "g_us")
         return tried[code]
 
+    # G rises with the code as fc does, so the trim search's rule picks the code
     g_of(16)
     code = measure.search_code(g_of, target["us"], 16, MAX_RUNS)
+    return code, with_code(circuit_text, code), tried
+
+
+def body():
+    bench = benchlib.Signoff()
+    circuit_text, control = read_deck()
+    code, at_code, tried = trimmed(bench.dir, bench.header, bench.netlist, circuit_text)
     print("searched codes: " + ", ".join(f"{c}: {g:.3f} uS" for c, g in sorted(tried.items())))
     print(f"trim_code = {code}")
-    log = benchlib.run(bench.dir, "gm", deck(bench, with_code(circuit_text, code), control, "gm bench"))
-    cell = devices()
-    body_text = with_code(circuit_text, code) + "\n" + copies(TRIODE + SATURATED, cell)
+    log = benchlib.run(bench.dir, "gm", deck(bench, at_code, control, "gm bench"))
+    cell = copies.devices(CELL)
+    levels = dut_levels(circuit_text)
+    body_text = at_code + "\n" + "\n".join(line for name in TRIODE + SATURATED
+                                            for line in copies.copy_lines(name, name, cell, levels))
     log2 = benchlib.run(bench.dir, "headroom", deck(bench, body_text, sweep_control(cell), "gm headroom"))
     found = benchlib.values(log)
     found.update(benchlib.values(log2))

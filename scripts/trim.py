@@ -9,17 +9,21 @@
      atten_db    gain at 100 kHz minus gain at 8.6 MHz
      thd_pct     THD of the differential output for a 300 mVpp differential 1 MHz tone
      fc_raw_mhz  the cutoff at the middle code 16 (untrimmed), at the corner
-   and, as extra figures, code and search_fc_mhz (the cutoff found at 27 C, 1.2 V).
+   and, as extra figures, code and search_fc_mhz (the cutoff found at 27 C, 1.2 V), and
+   cascode_min_ua, the least current that any regulated cascode of the eleven transconductors
+   carries over the THD tone (read from bench copies of the cascodes, copies.py).
 All from transistor-level simulation of solway_filter with its 2 pF loads. An AC run whose
 operating point is not the working one (benchlib.check_live) is repeated once from the state
 that power-up reaches at the corner (benchlib.live_run); the THD transient then starts from it.
 """
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
+import copies  # noqa: E402
 import measure  # noqa: E402
 from benchlib import BenchError  # noqa: E402
 
@@ -57,12 +61,55 @@ vin sign 0 dc {{vcm_in}} sin({{vcm_in}} -0.075 1meg)
 .control
 set num_threads=1
 option noinit
+{saves}
 tran 1n 5u 3u 1n
+{least}
 linearize
 let vd = v(outp) - v(outn)
 wrdata {out} vd
 .endc
 """
+
+
+def filter_levels():
+    """copies.Level lists down to each transconductor of the core: {instance: levels}."""
+    texts = {}
+    for top in benchlib.TOPS:
+        with open(os.path.join(benchlib.ROOT, top)) as stream:
+            texts[top] = stream.read()
+    both = "\n".join(texts.values())
+    with open(copies.CELL) as stream:
+        cell_ports = copies.subckt_ports(stream.read(), "transconductor")
+    harness = [line.split() for line in benchlib.HARNESS.splitlines() if re.match(r"(?i)^xdut\s", line)]
+    if len(harness) != 1:
+        raise BenchError("the harness has no single xdut line")
+    top = copies.Level("xdut", copies.subckt_ports(both, "solway_filter"), harness[0][1:-1])
+    core_nets = copies.instances(both, "solway_filter", "solway_core")
+    if len(core_nets) != 1:
+        raise BenchError("solway_filter holds no single solway_core")
+    (core_name, nets), = core_nets.items()
+    core = copies.Level(core_name, copies.subckt_ports(both, "solway_core"), nets)
+    cells = copies.instances(both, "solway_core", "transconductor")
+    if not cells:
+        raise BenchError("solway_core holds no transconductor")
+    return {name: [top, core, copies.Level(name, cell_ports, nets)] for name, nets in cells.items()}
+
+
+def cascode_probes():
+    """(circuit lines, save lines, control lines): copies of every core transconductor's two
+    cascodes, and the least current any of them carries over the transient, printed as
+    cascode_min_ua."""
+    cell = copies.devices()
+    circuit, saves, control = [], ["save all"], ["let least = 1"]
+    for name, levels in sorted(filter_levels().items()):
+        for device in ("xmca", "xmcb"):
+            tag = f"{name}_{device}"
+            circuit += copies.copy_lines(tag, device, cell, levels)
+            current = copies.quantity(tag, cell[device][0], "ids")
+            saves.append(f"save {current}")
+            control.append(f"let least = min(least, vecmin({current}))")
+    control += ["let cascode_min_ua = 1e6 * least", 'echo "cascode_min_ua = $&cascode_min_ua"']
+    return "\n".join(circuit), "\n".join(saves), "\n".join(control)
 
 
 def ac(bench, header, code, name):
@@ -107,9 +154,11 @@ def body():
     atten = measure.attenuation(freq, gain, 8.6e6)
     raw = cutoff_at(bench, bench.header, MIDDLE, "corner_raw")
     out = os.path.join(bench.dir, "thd.txt")
-    deck = benchlib.HARNESS + THD_BODY.format(trim=benchlib.trim_sources(code), out=out)
+    probes, saves, least = cascode_probes()
+    deck = benchlib.HARNESS + probes + "\n" + THD_BODY.format(trim=benchlib.trim_sources(code), out=out, saves=saves,
+                                                               least=least)
     # from the power-up state where an AC run needed it (its operating point starts the transient)
-    benchlib.run(bench.dir, "thd", benchlib.filter_deck(bench.header, bench.netlist, deck, f"trim THD, code {code}",
+    log = benchlib.run(bench.dir, "thd", benchlib.filter_deck(bench.header, bench.netlist, deck, f"trim THD, code {code}",
                                                         getattr(bench, "power_up", None) or ""))
     data = measure.read_columns(out, 2)
     thd = measure.thd(data[:, 0], data[:, 1], 1e6)
@@ -120,6 +169,7 @@ def body():
     print(f"atten_db = {atten:.6g}")
     print(f"thd_pct = {thd:.6g}")
     print(f"fc_raw_mhz = {raw / 1e6:.6g}")
+    print(f"cascode_min_ua = {benchlib.need(benchlib.values(log), 'cascode_min_ua'):.4g}")
 
 
 if __name__ == "__main__":

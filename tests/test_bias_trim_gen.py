@@ -25,14 +25,14 @@ def test_ends_and_middle():
 def test_monotonic_and_steps():
     ks = [gen.k_of_code(c) for c in range(32)]
     assert all(b > a for a, b in zip(ks, ks[1:]))
-    # worst step 2.263 %: quantisation +-1.13 %, inside the +-1.13 % budget (to rounding)
-    assert gen.worst_step() == pytest.approx(0.02263, abs=2e-5)
+    # worst step 2.300 %: quantisation +-1.15 %
+    assert gen.worst_step() == pytest.approx(0.02300, abs=2e-5)
     # geometric: equal ratios on each side of code 16
     below = {round(ks[c + 1] / ks[c], 9) for c in range(16)}
     above = {round(ks[c + 1] / ks[c], 9) for c in range(16, 31)}
     assert len(below) == 1 and len(above) == 1
-    assert below.pop() == pytest.approx(1.02263, abs=1e-5)
-    assert above.pop() == pytest.approx(1.01770, abs=1e-5)
+    assert below.pop() == pytest.approx(1.02300, abs=1e-5)
+    assert above.pop() == pytest.approx(1.01796, abs=1e-5)
 
 
 @pytest.mark.parametrize("bad", [-1, 32, 1.5, None, "16"])
@@ -130,7 +130,9 @@ def test_garbled_cell_fails(tmp_path):
     with open(os.path.join(ROOT, "cells", "bias_gen.spice")) as stream:
         text = stream.read()
     bad = tmp_path / "bias_gen.spice"
-    bad.write_text(text.replace("XRSp05 tapp4 tapp5 vss rppd w=1u l=3.10u", "XRSp05 tapp4 tapp5 vss rppd w=1u l=3.20u"))
+    # one segment of the string 0.1 um longer
+    bad.write_text(re.sub(r"(?m)^(XRSp05 .* rppd w=1u l=)(\d+\.\d+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.1:.2f}u",
+                          text, count=1))
     assert bad.read_text() != text and not gen.check(str(bad))
     missing = tmp_path / "none.spice"
     missing.write_text(text.replace(gen.END, ""))

@@ -10,6 +10,7 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
 import cmfb  # noqa: E402
+import gm  # noqa: E402
 import loops_cascode  # noqa: E402
 from benchlib import BenchError  # noqa: E402
 from loopgain import LoopError  # noqa: E402
@@ -60,18 +61,22 @@ def test_garbled_or_unjudgeable_waveforms_fail():
 
 
 def test_gm_deck_parts(tmp_path):
-    circuit, search = loops_cascode.gm_parts()
-    assert "xdut " in circuit and ".control" not in circuit and "repeat 12" in search
-    fixed = loops_cascode.with_rails(circuit, 0.8, 0.1)
-    assert "vc2 vc2 0 0.900000" in fixed and "vx vx 0 0.720000" in fixed
-    quiet = loops_cascode.silenced(fixed)
+    circuit, control = gm.read_deck()
+    assert "xdut " in circuit and ".control" not in circuit and "tran " in control
+    at_code = gm.with_code(circuit, 21)
+    assert ".param vcm_in=0.26 t4=1 t3=0 t2=1 t1=0 t0=1" in at_code
+    with pytest.raises(BenchError):
+        gm.with_code(circuit, 32)
+    quiet = loops_cascode.silenced(at_code)
     assert "ac 1" not in quiet
+    with pytest.raises(LoopError, match="silence"):
+        loops_cascode.silenced(quiet)
     broken = tmp_path / "gm.sp"
-    broken.write_text("title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(LoopError, match="bias search"):
-        loops_cascode.gm_parts(str(broken))
-    with pytest.raises(LoopError, match="cannot read"):
-        loops_cascode.gm_parts(str(tmp_path / "missing.sp"))
+    broken.write_text("title\nr1 a 0 1k\n.end\n")
+    with pytest.raises(BenchError, match="control"):
+        gm.read_deck(str(broken))
+    with pytest.raises(BenchError, match="cannot read"):
+        gm.read_deck(str(tmp_path / "missing.sp"))
 
 
 def working_case(offset_first, offset_last):

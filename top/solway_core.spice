@@ -16,13 +16,11 @@
 * lossless resonator at w0 = G/sqrt(C1*C2) = wc; neg_gm (enabled by tm_en) starts it and the
 * comparator squares n1 into osc.
 *
-* Node capacitance C_k = g_k * tau, tau = G/wc = 1.8506 pF (G = 50 uS per terminal, R1): the
+* Node capacitance C_k = g_k * tau, tau = G/wc = 1.8506 pF (G = 50 uS per terminal). The
 * floating MIM (two antiparallel halves, bottom plates balanced) is C_k less what the node holds
-* already: each transconductor's grounded MIM (0.4 pF a side, 0.2 pF differential), gates,
-* drains, wires. That was measured as Im(Y)/w of a differential AC current into each node at
-* 100-300 MHz, whole filter at tt, code 16 (scratch deck, the first MIM values in place):
-* 1.826, 3.428, 4.144, 3.428, 1.588 pF total, i.e. 0.762, 0.514, 0.523, 0.514, 0.524 pF besides
-* the MIMs of then.
+* already: the transconductors' grounded MIMs (0.4 pF a side, 0.2 pF differential) and
+* phase-lead MIMs, gates, drains and wires, taken from Im(Y)/w of a differential AC current
+* into each node of the whole filter at 100-300 MHz.
 * cap_cmim: C = 1.5 fF/um^2 * w*l + 40 aF/um * 2(w+l) (typical); sizes solved for each half.
 * Bottom-plate parasitic (Metal5 to substrate, ~0.01 fF/um^2, plus its wire) is estimated as
 * 1% of the half's value plus 2 fF, as kit cparasitic.
@@ -62,32 +60,31 @@ xg45 n4p n4n n5p n5n cm5 cm5 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
 xg_l n5p n5n n5n n5p cm5 cm5 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
 
 * --- node capacitors: two antiparallel MIM halves a node, each with its bottom plate ---
-* n1: C = 1.144 pF, of which 0.762 pF is on the node already (three cells' grounded MIM,
-* gates, drains, neg_gm, comparator, mux dummy, wires); MIM 0.382 pF, halves 11.23 um square
-XC1a n1p n1n cap_cmim w=11.23u l=11.23u
-XC1b n1n n1p cap_cmim w=11.23u l=11.23u
-XB1a n1n vss cparasitic c=3.9f
-XB1b n1p vss cparasitic c=3.9f
-* n5: C = 1.144 pF, 0.524 pF on the node already (two cells, the buffer); MIM 0.620 pF,
-* halves 14.32 um square
-XC5a n5p n5n cap_cmim w=14.32u l=14.32u
-XC5b n5n n5p cap_cmim w=14.32u l=14.32u
-XB5a n5n vss cparasitic c=5.1f
-XB5b n5p vss cparasitic c=5.1f
-* n2, n4: C = 2.994 pF, 0.514 pF on the node already (two cells); MIM 2.480 pF, halves 28.70 um
-XC2a n2p n2n cap_cmim w=28.70u l=28.70u
-XC2b n2n n2p cap_cmim w=28.70u l=28.70u
-XB2a n2n vss cparasitic c=14.4f
-XB2b n2p vss cparasitic c=14.4f
-XC4a n4p n4n cap_cmim w=28.70u l=28.70u
-XC4b n4n n4p cap_cmim w=28.70u l=28.70u
-XB4a n4n vss cparasitic c=14.4f
-XB4b n4p vss cparasitic c=14.4f
-* n3: C = 3.701 pF, 0.523 pF on the node already (two cells); MIM 3.178 pF, halves 32.50 um
-XC3a n3p n3n cap_cmim w=32.50u l=32.50u
-XC3b n3n n3p cap_cmim w=32.50u l=32.50u
-XB3a n3n vss cparasitic c=17.9f
-XB3b n3p vss cparasitic c=17.9f
+* n1: C = 1.144 pF, of which 0.862 pF is on the node already (three cells' grounded MIM, two
+* cells' phase-lead MIMs, gates, drains, neg_gm, comparator, mux dummy, wires); MIM 0.282 pF
+XC1a n1p n1n cap_cmim w=9.65u l=9.65u
+XC1b n1n n1p cap_cmim w=9.65u l=9.65u
+XB1a n1n vss cparasitic c=3.4f
+XB1b n1p vss cparasitic c=3.4f
+* n5: C = 1.144 pF, 0.624 pF on the node already (two cells, the buffer); MIM 0.520 pF
+XC5a n5p n5n cap_cmim w=13.11u l=13.11u
+XC5b n5n n5p cap_cmim w=13.11u l=13.11u
+XB5a n5n vss cparasitic c=4.6f
+XB5b n5p vss cparasitic c=4.6f
+* n2, n4: C = 2.994 pF, 0.614 pF on the node already (two cells); MIM 2.380 pF
+XC2a n2p n2n cap_cmim w=28.11u l=28.11u
+XC2b n2n n2p cap_cmim w=28.11u l=28.11u
+XB2a n2n vss cparasitic c=13.9f
+XB2b n2p vss cparasitic c=13.9f
+XC4a n4p n4n cap_cmim w=28.11u l=28.11u
+XC4b n4n n4p cap_cmim w=28.11u l=28.11u
+XB4a n4n vss cparasitic c=13.9f
+XB4b n4p vss cparasitic c=13.9f
+* n3: C = 3.701 pF, 0.623 pF on the node already (two cells); MIM 3.078 pF
+XC3a n3p n3n cap_cmim w=31.98u l=31.98u
+XC3b n3n n3p cap_cmim w=31.98u l=31.98u
+XB3a n3n vss cparasitic c=17.4f
+XB3b n3p vss cparasitic c=17.4f
 
 * --- wire loads of the long node and CM nets (estimate: ~100 um of Metal2 each, ~10 fF) ---
 XW1p n1p vss cparasitic c=10f

@@ -102,6 +102,79 @@ tc run folder unless a signoff command is given).
 - cmfb: least pm_deg 101.5 / 107.9 / 106.1 / 104.9; step settles in 454 / 888 / 716 / 300 ns.
 - loops (cascodes, local common mode): least 73.1 / 73.5 / 76.1 / 72.5 deg.
 
+## Transconductor, second pass: sinks that track the cell
+
+Figures: `signoff sim signoff/solway.toml BENCH --corner C` runs, or scratch decks (copies of
+a bench's deck with the cell under test swapped in), ngspice 45 and the kit's models. "Loss" is
+Re(Y) of n1 in test mode with neg_gm off where Im(Y) = 0 (the resonator's loss), "f_res" that
+frequency, and "fc" the -3 dB cutoff of the same filter at the same code.
+
+### Fixed X sinks starve the cascodes
+- Symptom: the review's whole-filter runs at slow: the input cell's cascode current dipped to
+  1.3 uA over the THD tone, one cascode of a mismatch sample was off, and at slow_hot and at
+  fast, code 31, the shared common-mode loops ran out of range.
+- Cause: the X sinks were fixed while the cell current follows dVc and the input level, so the
+  cascodes carried whatever was left over.
+- Fix: a common-mode replica of the four triode devices at a quarter width (XR1-XR4) with its
+  own cascodes feeds a diode (XD); the X sinks, the output sinks and the bottom of the trim sinks
+  mirror it, so they track the cell at every dVc and input level, and the loops only correct
+  mismatch. The least cascode current of the eleven cells over the THD tone is now printed by
+  the trim bench (cascode_min_ua).
+
+### Power-up settled into a common-mode relaxation at tt, -20 C
+- Symptom: the whole filter powered up into an alternating common-mode swing of n1, n3, n5
+  against n2, n4 (about 1.9 MHz) although the small-signal margins were fine.
+- Cause: a node whose common mode rose to about 0.85 V shut the next cells' triode devices off,
+  and their fixed sinks then pulled the following node to 0 V, so the nodes relaxed in turn.
+- Fix: the tracking sinks above take the current away with the cell. startup at tt, -20 C and
+  85 C is a row of signoff/solway.toml (startup_temp).
+
+### Compensation of the cascode loops too small: oscillation at 77 MHz (tt, -20 C)
+- Symptom: with 20 fF on each amplifier output the new cell's cascodes oscillated at 77 MHz in
+  a power-up run at tt, -20 C.
+- Cause: the larger amplifiers (8/2 pair, 3/1 mirrors) added poles near the old crossover.
+- Fix: first 50 fF (the oscillation went), later, when the loops bench measured the cell
+  with its replica cascodes inside the break, 40.3 deg at 50 MHz (tt) was seen: the mirrors'
+  poles at L = 1 um sat near 80 MHz. Mirrors to L = 0.5 um and 70 fF: 66.2 deg at 42 MHz (tt,
+  scratch run of scripts/loops_cascode.py on the loops bench's header).
+
+### Output conductance doubled with the tracking sinks (attenuation at 8.6 MHz fell)
+- Symptom: atten_8m6 27.11 dB at tt (trim bench), output conductance 3.8 uS per terminal
+  (single cell at bench bias) against 1.72 uS of the first cell.
+- Cause: short single-device output sinks at 0.27 V.
+- Fix: self-cascoded output sinks and trim sinks stacked on a tracking bottom device:
+  2.14 uS, atten 29.48 dB at tt.
+
+### Resonator loss at slow_hot: output sinks in triode
+- Symptom: loss 9.9 uS at slow_hot against 5.6 at tt; atten_8m6 27.16 dB at slow_hot.
+- Cause: with the outputs at 0.244 V (vcm = 0.225 vdd at 1.08 V) the output sinks' upper device
+  had -63 mV of saturation margin and the trim sinks' -11 mV (scratch .op, code 24); the diode
+  XD ran at a high current density, so d sat at 0.468 V.
+- Attempt: single long output sinks (4/4 to 8/6): more conductance at tt (2.9-3.8 uS), dropped.
+- Attempt: XD at half the density with L = 2 um (10/2 and every mirrored device twice as wide):
+  loss 7.3 uS, but the five nodes' common modes then rang at about 12 MHz and held an
+  alternating swing during the THD tone at fast (THD 26.6 %, one cascode off): the doubled gate
+  area on d slowed the replica path, whose lag against the cell's own common-mode path leaves
+  a high-pass common-mode transfer from each node to the next.
+- Fix: the same density at L = 1 um (XD 5/1, sinks 4.5/1, 3/1): d at 0.408 V, loss 5.3 uS at
+  slow_hot, the common-mode step rings 53 % and settles in 168 ns at fast.
+
+### Band edge peaked by the cascodes' excess phase (test-mode frequency below fc)
+- Symptom: f_res/fc = 0.960 at tt, code 13, with the new cell; the test oscillation sits a
+  further 1-2 % below f_res, so the ratio row would fail.
+- Cause: G lags by about 2.4 deg at 4.3 MHz (the regulated cascode's input impedance rises with
+  frequency as its loop gain falls); in the ladder that peaks the band edge and lifts fc, while
+  the resonator is first-order blind to it.
+- Attempt: a MIM from each input to the output of the same side (80 and 160 fF): fc fell to
+  4.17 and 4.00 MHz and f_res to 3.81 and 3.53 MHz, ratio 0.914 and 0.882. Between two nodes
+  the forward and the backward cell put equal capacitors across the pair of nodes, so the lead
+  cancels and only node capacitance is added.
+- Fix: a MIM from each input gate to the X node it drives, which reaches the output through the
+  cascode only: 60 fF gave 0.981, 120 fF 1.002. Each lead MIM loads the input node, so the node
+  MIMs are smaller by as much, and the mux's dummy carries an equal MIM for test mode. The lead
+  lowers the attenuation at 8.6 MHz (130 fF: 26.55 dB at slow_hot before the loss fix above),
+  so it was set with the loss fixed and the cascode loops recompensated: 100 fF.
+
 ## Transconductor linearity (THD)
 
 In short (for the design failures list): at slow the input cell's cascodes carried 5 uA against
@@ -569,6 +642,9 @@ ngspice 45 and the kit's models at the corner named.
   schemes first.
 - Fix: gminsteps=0 in the configuration's [spice] options: the same operating point (n1
   0.278919 V either way) in 5 s; cmfb 348 -> 169 s, trim 290 -> 142 s at tt.
+- Later: with the tracking sinks the order turned round. Gmin stepping finds the operating
+  point in about 17 s and source stepping fails, so with gminsteps=0 each .op fell back to a
+  transient operating point of 1.5-8 min. gminsteps=0 was taken out of the options.
 
 ### The 60 us test-mode transient over its budget (tt)
 - Symptom: on an 8 us cut of the testmode transient (tt, 03:15-03:30 runs, 5-8 other runs on
