@@ -13,7 +13,8 @@ import subprocess
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOP = {"vc1": 0.84, "vc2": 0.95, "vcm": 0.27, "vx": 0.75, "vbn": 0.31, "vbo": 0.42, "vbp": 0.75}
+TOP = {"vc1": 0.84, "vc2": 0.95, "vcm": 0.27, "vx": 0.75, "vbn": 0.31, "vbp": 0.75}
+BIAS = {"vbo": 0.42}
 CORE = {f"n{k}{s}": 0.26 for k in range(1, 6) for s in "pn"}
 
 
@@ -39,7 +40,10 @@ def run(tmp_path, excursions=None, zero=None):
     lines = ["* start-up measurement test", ".subckt fcore"]
     for node, value in CORE.items():
         lines.append(f"V{node} {node} 0 {pwl(0 if zero == node else value, excursions.get(node))}")
-    lines += [".ends", ".subckt ffilt", "xcore fcore"]
+    lines += [".ends", ".subckt fbias"]
+    for node, value in BIAS.items():
+        lines.append(f"V{node} {node} 0 {pwl(0 if zero == node else value, excursions.get(node))}")
+    lines += [".ends", ".subckt ffilt", "xcore fcore", "xbias fbias"]
     for node, value in TOP.items():
         lines.append(f"V{node} {node} 0 {pwl(0 if zero == node else value, excursions.get(node))}")
     lines += [".ends", "xdut ffilt", control_block(), ".end"]
