@@ -48,6 +48,7 @@ exits non-zero (benchlib.main).
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -62,110 +63,21 @@ from benchlib import BenchError  # noqa: E402
 
 LOGIC_SO = os.path.join(benchlib.ROOT, "build", "logic", "tm_counter.so")
 LOGIC_SRC = [os.path.join(benchlib.ROOT, "rtl", name) for name in ("tm_counter.sv", "tm_counter_cosim.sv")]
+BENCHES = os.path.join(benchlib.ROOT, "benches")
 
 T_EN = 2e-6          # test enable
 T_STOP = 60e-6       # the counter's valid rises ~53.3 us after tm_en: 55.3 us
 STEP = 2e-9          # linearised output step (~116 samples a period at 4.3 MHz)
 TMAX = 10e-9         # largest internal step (~23 a period; edges and breakpoints refine it)
-NOISE_DT = 20e-9     # PWL noise sample spacing (white to ~10 MHz, above fc)
-NOISE_SEED = 20260   # fixed seed of the injected noise
+TONE_SPACING = 20e3  # start signal and loss sweep: one tone every 20 kHz
+TONE_BAND = (0.5, 1.5)   # ... from 0.5 fc to 1.5 fc
+START_FRACTION = 0.1     # start signal density over the .noise estimate of n1's noise current
+START_SEED = 20260       # fixed seed of the start signal's phases
 SETTLE_SPAN = 20e-6  # settled amplitude: median envelope over the last 20 us
 SPREAD = 0.10        # ... within +-10% of it there
 OP_CM_TOL = 0.1      # n1's common mode within 0.1 V of vcm at each AC run's operating point
 N1 = "xdut.xcore.n1"
-
-STATIC_MODE = """
-{trim}
-vip sigp 0 {{vcm_in}}
-vin sign 0 {{vcm_in}}
-vtm tm_en 0 {{vdd*{en}}}
-vts tm_sw 0 {{vdd*{sw}}}
-iy {n1}n {n1}p dc 0 ac 1
-"""
-
-# the operating point of each static run, and n1's common mode against vcm there (check_op)
-OP_CHECK = """
-set num_threads=1
-set wr_singlescale
-option noinit
-op
-let n1cm_v = (v({n1}p) + v({n1}n))/2
-let vcm_v = v(xdut.vcm)
-print n1cm_v vcm_v
-"""
-
-CAP_BODY = STATIC_MODE + """
-.control""" + OP_CHECK + """ac lin 1 1g 1g
-let cn1 = real(imag(1/(v({n1}p) - v({n1}n)))/(2*pi*real(frequency)))
-print cn1
-.endc
-"""
-
-LOSS_BODY = STATIC_MODE + """
-.control""" + OP_CHECK + """ac lin 801 {f1} {f2}
-let y = 1/(v({n1}p) - v({n1}n))
-let yr = real(y)
-let yi = imag(y)
-let zm = mag(v({n1}p) - v({n1}n))
-wrdata {out} yr yi zm
-.endc
-"""
-
-NOISE_BODY = """
-{trim}
-vip sigp 0 dc {{vcm_in}} ac 1
-vin sign 0 {{vcm_in}}
-vtm tm_en 0 0
-vts tm_sw 0 {{vdd}}
-.control""" + OP_CHECK + """noise v({n1}p, {n1}n) vip dec 1000 1meg 20meg
-setplot noise1
-wrdata {out} onoise_spectrum
-.endc
-"""
-
-TRAN_BODY = """
-{trim}
-vip sigp 0 {{vcm_in}}
-vin sign 0 {{vcm_in}}
-* reset, test enable and the 8 MHz reference, each from a source through 1 kohm, 1 ns edges
-vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {{vdd}})
-rrst rst_src rst_n 1k
-vten ten_src 0 pwl(0 0 {t_en} 0 {t_en1} {{vdd}})
-rten ten_src tm_en 1k
-vclk clk_src 0 pulse(0 {{vdd}} 0 1n 1n 61.5n 125n)
-rclk clk_src clk_ref 1k
-cclk clk_ref 0 10f
-* the counter's input load on osc (a clock pin and its wire)
-xcosc osc 0 cparasitic c=5f
-* the counter: rtl/tm_counter.sv in its one-vector wrapper, through d_cosim
-* din = {{osc, tm_en, rst_n, clk_ref}}, dout = {{tm_sw, valid, code[11:0]}}, MSB first
-abin [osc tm_en rst_n clk_ref] [d_osc d_en d_rst d_clk] tm_adc
-.model tm_adc adc_bridge(in_low={vhalf} in_high={vhalf} rise_delay=10p fall_delay=10p)
-acnt [d_osc d_en d_rst d_clk] [d_sw d_valid d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tm_logic
-.model tm_logic d_cosim(simulation="{so}")
-about [d_sw d_valid d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] [sw_drv valid b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] tm_dac
-.model tm_dac dac_bridge(out_low=0 out_high={vsup} out_undef={vhalf} t_rise=0.2n t_fall=0.2n)
-rsw sw_drv tm_sw 1k
-* thermal noise at n1, seeded (sized from .noise)
-{noise}
-.save v({n1}p) v({n1}n) v(osc) v(tm_en) v(valid) v(xdut.vcm) {bits_save}
-.control
-set num_threads=1
-* reltol 1e-3 (and KLU, where no .nodeset is given: KLU refuses ngspice's .nodeset) for this
-* transient only (R10's time budget): 2.0 times faster than the default sparse solver at reltol
-* 1e-4 on an 8 us cut of this deck (tt); the code is checked against osc's own frequency in the
-* same run (code_err) and the ratio's window is +-4 %
-option {{solver}}reltol=1e-3
-tran {step} {t_stop} 0 {tmax}
-{bits_meas}
-let n1cm_t = (v({n1}p) + v({n1}n))/2
-meas tran n1cm_v find n1cm_t at={t_check}
-meas tran vcm_v find v(xdut.vcm) at={t_check}
-linearize v({n1}p) v({n1}n) v(osc) v(tm_en) v(valid)
-let vd = v({n1}p) - v({n1}n)
-wrdata {out} vd v(osc) v(tm_en) v(valid)
-.endc
-"""
+PLACEHOLDER = re.compile(r"@([a-z][a-z0-9_]*)@")
 
 
 def logic_library():
@@ -179,17 +91,44 @@ def logic_library():
     return LOGIC_SO
 
 
-def deck(bench, header, body, title, nodeset=""):
-    return benchlib.filter_deck(header, bench.netlist, benchlib.HARNESS + body, title, nodeset)
+def template(name):
+    """(title, body) of benches/testmode_NAME.sp.in: the title line without its '*', and the
+    lines between it and .end, whose @key@ fields fill() replaces."""
+    path = os.path.join(BENCHES, f"testmode_{name}.sp.in")
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the deck template: {error}") from None
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not lines or not lines[0].startswith("*") or not ends:
+        raise BenchError(f"{path}: not a deck (a title line first, .end last)")
+    return lines[0].lstrip("* ").strip(), "\n" + "\n".join(lines[1:ends[-1]]) + "\n"
 
 
-def static_run(bench, name, body, title, what):
+def fill(text, **values):
+    """text with each @key@ replaced by str(values[key]); a field without a value, or a value
+    that no field takes, fails."""
+    fields = set(PLACEHOLDER.findall(text))
+    missing = fields - set(values)
+    unused = set(values) - fields
+    if missing or unused:
+        raise BenchError(f"template fields without a value: {sorted(missing)}; values without a field: {sorted(unused)}")
+    return PLACEHOLDER.sub(lambda match: str(values[match[1]]), text)
+
+
+def deck(bench, name, nodeset="", **values):
+    title, body = template(name)
+    return benchlib.filter_deck(bench.header, bench.netlist, benchlib.HARNESS + fill(body, **values), title, nodeset)
+
+
+def static_run(bench, run_name, what, name, **values):
     """One run whose operating point must pass check_op: if it does not, once more from the
     power-up state (benchlib.live_run). Returns the log."""
     def judge(text):
         check_op(text, what)
         return text
-    return benchlib.live_run(bench, name, lambda nodeset: deck(bench, bench.header, body, title, nodeset), judge)
+    return benchlib.live_run(bench, run_name, lambda nodeset: deck(bench, name, nodeset, **values), judge)
 
 
 def check_op(text, what):
@@ -203,105 +142,144 @@ def check_op(text, what):
 
 
 def n1_capacitance(bench, code, mode):
-    body = CAP_BODY.format(trim=benchlib.trim_sources(code), en=mode, sw=mode, n1=N1)
-    name = f"cap_mode{mode}"
-    text = static_run(bench, name, body, f"testmode n1 admittance, mode {mode}", f"n1 admittance, mode {mode}")
+    text = static_run(bench, f"cap_mode{mode}", f"n1 admittance, mode {mode}", "cap",
+                      trim=benchlib.trim_sources(code), mode=mode)
     value = benchlib.need(benchlib.values(text), "cn1")
     if not (math.isfinite(value) and value > 0):
         raise BenchError(f"n1 capacitance {value!r} in mode {mode} is not a positive number")
     return value
 
 
-def resonance(bench, code, en, fc):
-    """Test mode: (f where Im Y = 0, Re Y there, |Z| array, freq array) near fc."""
+def tone_grid(fc):
+    """(f1, f2, count): the start signal's tones and the loss sweep's points, evenly spaced at
+    TONE_SPACING or a little less, from TONE_BAND[0] to TONE_BAND[1] times fc."""
+    if not (isinstance(fc, (int, float)) and math.isfinite(fc) and fc > 0):
+        raise BenchError(f"fc {fc!r} is not a positive number")
+    f1, f2 = TONE_BAND[0] * fc, TONE_BAND[1] * fc
+    return f1, f2, int(math.ceil((f2 - f1) / TONE_SPACING)) + 1
+
+
+def resonance(bench, code, en, grid):
+    """Test mode: (f where Im Y = 0, Re Y there, freq array, |Z| array) on the tone grid."""
+    f1, f2, count = grid
     out = os.path.join(bench.dir, f"loss_en{en}.txt")
-    body = LOSS_BODY.format(trim=benchlib.trim_sources(code), en=en, sw=1, n1=N1,
-                            f1=f"{0.7 * fc:.6g}", f2=f"{1.3 * fc:.6g}", out=out)
-    static_run(bench, f"loss_en{en}", body, f"testmode n1 admittance, tm_en {en}", f"resonance, tm_en {en}")
+    static_run(bench, f"loss_en{en}", f"resonance, tm_en {en}", "loss", trim=benchlib.trim_sources(code), en=en,
+               points=count, f1=f"{f1:.10g}", f2=f"{f2:.10g}", out=out)
     data = measure.read_columns(out, 4)
     freq, yr, yi, zm = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    if len(freq) != count or np.max(np.abs(freq / np.linspace(f1, f2, count) - 1)) > 1e-6:
+        raise BenchError(f"loss_en{en}: the sweep's frequencies are not the tone grid")
     for i in range(len(freq) - 1):
         if yi[i] < 0 <= yi[i + 1]:
             frac = -yi[i] / (yi[i + 1] - yi[i])
-            return (freq[i] + frac * (freq[i + 1] - freq[i]), yr[i] + frac * (yr[i + 1] - yr[i]), freq, zm)
-    raise BenchError(f"no resonance of n1's admittance between {0.7 * fc:g} and {1.3 * fc:g} Hz (tm_en {en})")
+            return freq[i] + frac * (freq[i + 1] - freq[i]), yr[i] + frac * (yr[i + 1] - yr[i]), freq, zm
+    raise BenchError(f"no resonance of n1's admittance between {f1:g} and {f2:g} Hz (tm_en {en})")
 
 
 def noise_current(bench, code, fc, freq_z, zmag):
     """(i_n in A/sqrt(Hz) at n1 around fc, rms differential noise voltage at n1, tm_en 0)."""
     out = os.path.join(bench.dir, "noise.txt")
-    body = NOISE_BODY.format(trim=benchlib.trim_sources(code), n1=N1, out=out)
-    static_run(bench, "noise", body, "testmode n1 noise, neg_gm off", "noise, test mode, neg_gm off")
+    static_run(bench, "noise", "noise, test mode, neg_gm off", "noise", trim=benchlib.trim_sources(code), out=out)
     data = measure.read_columns(out, 2)
     freq, dens = data[:, 0], data[:, 1]
     # integrated here (trapezoid of the density squared): ngspice's onoise_total was seen nan
     # with a finite spectrum
     total = measure.integrated_rms(freq, dens)
+    return equivalent_current(freq, dens, fc, freq_z, zmag), total
+
+
+def equivalent_current(freq, dens, fc, freq_z, zmag):
+    """The noise density at n1 over |Z| there, median over 0.8 to 1.2 fc: the white current
+    between n1n and n1p that gives the same noise near the resonance."""
+    freq, dens = np.asarray(freq, float), np.asarray(dens, float)
+    freq_z, zmag = np.asarray(freq_z, float), np.asarray(zmag, float)
+    if freq.shape != dens.shape or freq_z.shape != zmag.shape or freq.ndim != 1 or freq_z.ndim != 1:
+        raise BenchError("noise or impedance arrays of unequal shapes")
     band = (freq >= 0.8 * fc) & (freq <= 1.2 * fc)
     if band.sum() < 10:
         raise BenchError("the noise sweep holds too few points around fc")
+    if len(freq_z) < 2 or freq_z[0] > 0.8 * fc or freq_z[-1] < 1.2 * fc:
+        raise BenchError("n1's impedance is not known from 0.8 to 1.2 fc")
     z = np.interp(freq[band], freq_z, zmag)
-    if np.any(z <= 0):
-        raise BenchError("n1's impedance is not positive around fc")
+    if not (np.all(np.isfinite(z)) and np.all(z > 0) and np.all(np.isfinite(dens[band]))):
+        raise BenchError("n1's impedance or noise around fc is not a positive number")
     i_n = float(np.median(dens[band] / z))
-    if not (math.isfinite(i_n) and i_n > 0 and math.isfinite(total) and total > 0):
-        raise BenchError(f"noise figures not usable: i_n {i_n!r}, total {total!r}")
-    return i_n, total
+    if not (math.isfinite(i_n) and i_n > 0):
+        raise BenchError(f"noise current {i_n!r} is not a positive number")
+    return i_n
 
 
-def noise_source(i_n, t_stop):
-    """The seeded PWL current between n1n and n1p: white, density i_n, to t_stop.
-
-    A behavioural current source whose value is pwl(time, ...): the same piecewise-linear
-    wave as a PWL source's, but without a breakpoint at each sample (with them, 50 a
-    microsecond, the transient took ~1.3 times as long)."""
-    rng = np.random.default_rng(NOISE_SEED)
-    count = int(math.ceil(t_stop / NOISE_DT)) + 1
-    sigma = i_n / math.sqrt(2 * NOISE_DT)
-    samples = rng.standard_normal(count) * sigma
-    pairs = [f"{k * NOISE_DT:.6e}, {samples[k]:.6e}" for k in range(count)]
-    lines = [f"binoise {N1}n {N1}p i = pwl(time,"]
-    lines += ["+ " + ", ".join(pairs[k:k + 8]) + ("," if k + 8 < count else ")") for k in range(0, count, 8)]
-    return "\n".join(lines), float(np.std(samples))
+def start_tones(density, grid, seed=START_SEED):
+    """(frequencies, amplitude, phases) of the start signal: one tone at each grid point, each
+    carrying the power that a white current of this density (A/sqrt(Hz)) has over one grid
+    step, with seeded random phases."""
+    f1, f2, count = grid
+    if not (isinstance(density, (int, float)) and math.isfinite(density) and density > 0):
+        raise BenchError(f"start signal density {density!r} is not a positive number")
+    if count < 2 or not 0 < f1 < f2:
+        raise BenchError("the tone grid needs two or more rising frequencies")
+    step = (f2 - f1) / (count - 1)
+    phases = np.random.default_rng(seed).uniform(0, 2 * math.pi, count)
+    return np.linspace(f1, f2, count), density * math.sqrt(2 * step), phases
 
 
-def transient(bench, code, i_n):
+def start_rms(amplitude, zmag):
+    """rms differential voltage at n1 from tones of this amplitude (A) through |Z| at each
+    tone (neg_gm off), added in power."""
+    zmag = np.asarray(zmag, float)
+    if not (isinstance(amplitude, (int, float)) and math.isfinite(amplitude) and amplitude > 0):
+        raise BenchError(f"start signal amplitude {amplitude!r} is not a positive number")
+    if zmag.ndim != 1 or len(zmag) < 2 or not (np.all(np.isfinite(zmag)) and np.all(zmag > 0)):
+        raise BenchError("n1's impedance is not a positive number at every tone")
+    return float(amplitude * math.sqrt(np.sum(zmag ** 2) / 2))
+
+
+def start_source(freq, amplitude, phases):
+    """The start signal as a behavioural current between n1n and n1p. A sum of sines adds no
+    breakpoints, unlike sampled noise, whose corners cost the transient most of its steps."""
+    terms = [f"sin({2 * math.pi * f:.10e}*time+{p:.6f})" for f, p in zip(freq, phases)]
+    lines = [f"bstart {N1}n {N1}p i = {amplitude:.6e}*("]
+    lines += ["+ " + "+".join(terms[k:k + 4]) + ("+" if k + 4 < len(terms) else ")") for k in range(0, len(terms), 4)]
+    return "\n".join(lines)
+
+
+def transient(bench, code, start):
     out = os.path.join(bench.dir, "tran.txt")
-    noise, _ = noise_source(i_n, T_STOP)
-    bits_save = " ".join(f"v(b{k})" for k in range(12))
-    bits_meas = "\n".join(f"meas tran bit{k} find v(b{k}) at={T_STOP - 0.1e-6:.6g}" for k in range(12))
-    body = TRAN_BODY.format(trim=benchlib.trim_sources(code), t_en=f"{T_EN:.6g}", t_en1=f"{T_EN + 1e-9:.6g}",
-                            vhalf=f"{bench.vdd / 2:.6g}", vsup=f"{bench.vdd:.6g}", so=logic_library(),
-                            noise=noise, n1=N1, bits_save=bits_save, bits_meas=bits_meas,
-                            t_stop=f"{T_STOP:.6g}", step=f"{STEP:.6g}", tmax=f"{TMAX:.6g}", t_check=f"{T_EN - 0.1e-6:.6g}", out=out)
-    # first from the plain operating point with KLU; where that fails (seen at slow: "timestep too
-    # small" in ngspice's transient fallback) or is not the working one, once more from the
-    # power-up state, with the default sparse solver (KLU refuses .nodeset: "out of memory")
+    values = dict(trim=benchlib.trim_sources(code), t_en=f"{T_EN:.6g}", t_en_top=f"{T_EN + 1e-9:.6g}",
+                  vhalf=f"{bench.vdd / 2:.6g}", vsup=f"{bench.vdd:.6g}", logic=logic_library(),
+                  start_signal=start, step=f"{STEP:.6g}", t_stop=f"{T_STOP:.6g}", tmax=f"{TMAX:.6g}",
+                  t_read=f"{T_STOP - 0.1e-6:.6g}", t_check=f"{T_EN - 0.1e-6:.6g}", out=out)
+
     def judge(text):
         check_op(text, "transient, normal mode just before tm_en")
         return text
 
+    # first from the plain operating point with KLU; where that fails (seen at slow) or is not the
+    # working one, once more from the power-up state with the default sparse solver, because KLU
+    # refuses .nodeset ("out of memory")
     def make(nodeset):
-        solver = "" if nodeset else "klu "
-        return deck(bench, bench.header, body.replace("{solver}", solver), "testmode transient with the counter",
-                    nodeset)
+        return deck(bench, "tran", nodeset, solver="" if nodeset else "klu ", **values)
 
     text = benchlib.live_run(bench, "tran", make, judge, plain_first=getattr(bench, "power_up", None) is None)
     data = measure.read_columns(out, 8)
     return text, data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 
 
-def evaluate(t, vd, osc, tm_en, valid, vdd, fc, code, noise_rms):
-    """Figures of the transient, and why start_us and ratio are withheld (empty: printed)."""
+def evaluate(t, vd, osc, tm_en, valid, vdd, fc, code, start_rms_v, noise_rms):
+    """Figures of the transient, and why start_us and ratio are withheld (empty: printed).
+    start_rms_v is what the start signal alone makes at n1 (the gate's reference); noise_rms is
+    the circuit's own noise there (.noise), and the amplitude over it is shown, not judged."""
     t_en = oscmeas.first_rise(t, tm_en, vdd / 2, 0.0)
     if t_en is None:
         raise oscmeas.MeasureError("tm_en never rose")
+    if not (isinstance(noise_rms, (int, float)) and math.isfinite(noise_rms) and noise_rms > 0):
+        raise oscmeas.MeasureError(f"noise rms {noise_rms!r} is not a positive number")
     t_env, env = oscmeas.envelope(t, vd, 2.0 / fc)
     amp, stray = oscmeas.settled(t_env, env, t[-1] - SETTLE_SPAN, t[-1])
     valid_at = oscmeas.first_rise(t, valid, vdd / 2, t_en)
     valid_rose = valid_at is not None and valid[-1] > 0.8 * vdd
-    ok, why = oscmeas.gate(valid_rose, amp, noise_rms, settled=stray <= SPREAD)
-    figures = {"amp_mv": 1e3 * amp / 2}
+    ok, why = oscmeas.gate(valid_rose, amp, start_rms_v, settled=stray <= SPREAD)
+    figures = {"amp_mv": 1e3 * amp / 2, "amp_over_noise": amp / noise_rms}
     # osc's frequency over the counting window (160 to 416 reference cycles after tm_en): R8's
     # check of the code. Required when the figures are given; otherwise shown where it exists.
     try:
@@ -325,12 +303,15 @@ def body():
     fc = trim.cutoff_at(bench, bench.header, code, "fc_corner")
     c_norm = n1_capacitance(bench, code, 0)
     c_test = n1_capacitance(bench, code, 1)
-    f_off, g_loss, freq_z, zmag = resonance(bench, code, 0, fc)
-    f_on, g_net, _, _ = resonance(bench, code, 1, fc)
+    grid = tone_grid(fc)
+    f_off, g_loss, freq_z, zmag = resonance(bench, code, 0, grid)
+    f_on, g_net, _, _ = resonance(bench, code, 1, grid)
     i_n, noise_rms = noise_current(bench, code, fc, freq_z, zmag)
-    text, t, vd, osc, tm_en, valid = transient(bench, code, i_n)
+    freq, amplitude, phases = start_tones(START_FRACTION * i_n, grid)
+    inject_rms = start_rms(amplitude, zmag)
+    text, t, vd, osc, tm_en, valid = transient(bench, code, start_source(freq, amplitude, phases))
     counted = codebits.read_code(text, bench.vdd)
-    figures, why, t_en, valid_at = evaluate(t, vd, osc, tm_en, valid, bench.vdd, fc, counted, noise_rms)
+    figures, why, t_en, valid_at = evaluate(t, vd, osc, tm_en, valid, bench.vdd, fc, counted, inject_rms, noise_rms)
 
     print(f"trim_code = {code}")
     print(f"fc_mhz = {fc / 1e6:.6g}")
@@ -341,12 +322,15 @@ def body():
     print(f"g_loss_us = {1e6 * g_loss:.4g}")
     print(f"g_net_us = {1e6 * g_net:.4g}")
     print(f"g_neg_us = {1e6 * (g_net - g_loss):.4g}")
+    print(f"neg_over_loss = {(g_loss - g_net) / g_loss:.4g}")
     print(f"noise_in_pa = {1e12 * i_n:.4g}")
     print(f"noise_uv = {1e6 * noise_rms:.4g}")
+    print(f"inject_fraction = {START_FRACTION:g}")
+    print(f"inject_uv = {1e6 * inject_rms:.4g}")
     print(f"t_en_us = {1e6 * t_en:.6g}")
     print(f"valid_us = {1e6 * valid_at:.6g}" if valid_at is not None else "valid did not rise")
     print(f"code = {counted}")
-    for name in ("amp_mv", "fosc_mhz", "code_err", "start_us", "ratio"):
+    for name in ("amp_mv", "amp_over_noise", "fosc_mhz", "code_err", "start_us", "ratio"):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
     if why:
