@@ -68,7 +68,7 @@ BENCHES = os.path.join(benchlib.ROOT, "benches")
 T_EN = 2e-6          # test enable
 T_STOP = 60e-6       # the counter's valid rises ~53.3 us after tm_en: 55.3 us
 STEP = 2e-9          # linearised output step (~116 samples a period at 4.3 MHz)
-TMAX = 10e-9         # largest internal step (~23 a period; edges and breakpoints refine it)
+TMAX = 5e-9          # largest internal step (~46 a period)
 TONE_SPACING = 20e3  # start signal and loss sweep: one tone every 20 kHz
 TONE_BAND = (0.5, 1.5)   # ... from 0.5 fc to 1.5 fc
 START_FRACTION = 0.1     # start signal density over the .noise estimate of n1's noise current
@@ -123,12 +123,23 @@ def deck(bench, name, nodeset="", **values):
 
 
 def static_run(bench, run_name, what, name, **values):
-    """One run whose operating point must pass check_op: if it does not, once more from the
-    power-up state (benchlib.live_run). Returns the log."""
+    """One run whose operating point must pass check_op. It starts from the normal-mode
+    operating point of n1_capacitance where one is known, else as benchlib.live_run does
+    (plain, then from the power-up state). Returns the log."""
     def judge(text):
         check_op(text, what)
         return text
-    return benchlib.live_run(bench, run_name, lambda nodeset: deck(bench, name, nodeset, **values), judge)
+
+    def make(nodeset):
+        return deck(bench, name, nodeset, **values)
+
+    known = getattr(bench, "op_nodeset", None)
+    if known:
+        try:
+            return judge(benchlib.run(bench.dir, run_name, make(known)))
+        except BenchError as error:
+            print(f"{run_name}: {error}; repeated as a fresh run", file=sys.stderr)
+    return benchlib.live_run(bench, run_name, make, judge, plain_first=getattr(bench, "power_up", None) is None)
 
 
 def check_op(text, what):
@@ -142,8 +153,14 @@ def check_op(text, what):
 
 
 def n1_capacitance(bench, code, mode):
+    """n1's differential capacitance; the normal-mode run's operating point becomes the start
+    of every later static run, whose test-mode operating point ngspice otherwise reaches only
+    after failed gmin and source stepping and a transient op, twice a deck (the op and the AC)."""
+    opraw = os.path.join(bench.dir, f"op_mode{mode}.raw")
     text = static_run(bench, f"cap_mode{mode}", f"n1 admittance, mode {mode}", "cap",
-                      trim=benchlib.trim_sources(code), mode=mode)
+                      trim=benchlib.trim_sources(code), mode=mode, opraw=opraw)
+    if mode == 0:
+        bench.op_nodeset = benchlib.nodeset_lines(benchlib.read_last_point(opraw))
     value = benchlib.need(benchlib.values(text), "cn1")
     if not (math.isfinite(value) and value > 0):
         raise BenchError(f"n1 capacitance {value!r} in mode {mode} is not a positive number")

@@ -211,7 +211,7 @@ def test_fill_and_templates():
     with pytest.raises(BenchError):
         testmode.fill("a @x@", x=1, y=2)                  # a value without a field
     fields = {
-        "cap": {"trim", "mode"},
+        "cap": {"trim", "mode", "opraw"},
         "loss": {"trim", "en", "points", "f1", "f2", "out"},
         "noise": {"trim", "out"},
         "tran": {"trim", "t_en", "t_en_top", "vhalf", "vsup", "logic", "start_signal", "solver", "step", "t_stop",
