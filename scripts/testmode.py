@@ -1,49 +1,13 @@
 """testmode bench (command): the test-mode oscillator, comparator and counter, on transistors.
 
-All runs are of the whole filter with its own bias (top/solway_filter.spice: bias_gen, the
-replica and solway_core), driven as benchlib.HARNESS drives it (inputs through 100 ohm at the
-common mode vcm_in, 2 pF loads), at the corner that signoff gives ($SIGNOFF_HEADER).
-
-1. Trim code: the trim bench's search (scripts/trim.py: 27 C, 1.2 V, the corner's process and
-   passives), then fc_mhz, the -3 dB cutoff by AC at that code at the corner.
-2. n1's capacitance in both modes (R7), from the differential admittance at n1 (a 1 A AC
-   current between n1n and n1p): C = Im(Y)/(2 pi f) at f = 1 GHz, where the cells'
-   transconductance has rolled off and the n1-n2 resonator's inductive term is negligible, so
-   what remains is the node's capacitors, gates and junctions. Normal mode (tm_sw = tm_en = 0)
-   and test mode (both 1): c_n1_normal_pf, c_n1_test_pf, c_n1_diff_pct.
-3. The resonator's loss and neg_gm (R6): in test mode, Re(Y) at n1 where Im(Y) = 0 near fc,
-   with neg_gm off (g_loss_us) and on (g_net_us); g_neg_us = g_net_us - g_loss_us.
-4. Noise for the transient (ngspice's devices are silent there; trnoise can't be seeded): a
-   .noise run in test mode with neg_gm off gives the differential noise density at n1 around
-   fc; divided by |Z| at n1 (from the AC run of step 3) it is the equivalent noise current
-   density at n1, i_n. The transient injects a white current of that density between n1n and
-   n1p as a seeded piecewise-linear wave (a behavioural source, pwl of time; independent
-   normal samples every NOISE_DT, linear between them:
-   one-sided density 2 sigma^2 NOISE_DT at low frequency, so sigma = i_n / sqrt(2 NOISE_DT)).
-   noise_uv is the rms differential voltage at n1 that this noise makes in test mode with
-   neg_gm off (.noise, integrated from 1 to 20 MHz): "the rms of the injected noise".
-5. Transient, T_STOP = 60 us: normal mode until tm_en rises at T_EN (1 ns edge through 1 kohm);
-   the counter (rtl/tm_counter.sv through d_cosim, build/logic/tm_counter.so, `make logic`)
-   gets clk_ref (8 MHz, 1 ns edges, through 1 kohm into 10 fF), rst_n, tm_en and osc (the
-   comparator's output, loaded with 5 fF) through an adc_bridge (threshold vdd/2, 10 ps), and
-   drives tm_sw through a dac_bridge (0.2 ns edges) and 1 kohm; its code bits and valid come
-   out through dac_bridges. Just before tm_en rises, n1's common mode must lie within 0.1 V
-   of vcm (as at each AC run's operating point), or the run stops: a latched operating point
-   was seen (check_op). Printed:
-     start_us  from tm_en rising (vdd/2) until the envelope of v(n1p) - v(n1n) (peak |vd| in
-               windows of two nominal periods, 2/fc) first reaches half its settled value
-     ratio     code / (32 x fc_mhz)
-   but neither unless valid rose in this run (after tm_en) and the settled amplitude (median
-   envelope over the last 20 us, which must stay within +-10% of it) is at least 50 mV peak
-   differential and 100 x noise_uv; otherwise the log says why and they are not printed.
-   Extra figures: amp_mv (settled amplitude a side = peak differential / 2), code, fosc_mhz
-   (osc's rising edges over the counting window), code_err (code - 32 x fosc_mhz, R8: +-1),
-   trim_code, fc_mhz and the figures of steps 2-4.
-A run whose operating point fails that check (or cannot be found) is repeated once from the
-state that power-up reaches at the corner (benchlib.live_run); the transient too, and it starts
-from that state at once where a static run needed it.
-Any failed simulation, or a measurement that cannot be made from a run that should give one,
-exits non-zero (benchlib.main).
+start_us runs from tm_en rising (vdd/2) until the envelope of v(n1p) - v(n1n) (peak |vd| in
+windows of two periods, 2/fc) first reaches half its settled value, the median envelope over the
+last 20 us, which must stay within 10 % of it. ratio is code / (32 x fc_mhz), fc_mhz the -3 dB
+cutoff by AC at the trimmed code and the corner. Neither is printed unless valid rose after
+tm_en and the settled amplitude is at least 50 mV peak differential and 100 times inject_uv,
+the rms that the seeded start signal alone makes at n1 with neg_gm off. The start signal is
+START_FRACTION of the circuit's own noise current near fc (.noise), so a dead oscillator fails
+and a live one starts later than from its own noise.
 """
 
 import math
@@ -65,8 +29,8 @@ LOGIC_SO = os.path.join(benchlib.ROOT, "build", "logic", "tm_counter.so")
 LOGIC_SRC = [os.path.join(benchlib.ROOT, "rtl", name) for name in ("tm_counter.sv", "tm_counter_cosim.sv")]
 BENCHES = os.path.join(benchlib.ROOT, "benches")
 
-T_EN = 2e-6          # test enable
-T_STOP = 60e-6       # the counter's valid rises ~53.3 us after tm_en: 55.3 us
+T_EN = 1e-6          # test enable
+T_STOP = 55e-6       # the counter's valid rises 53.2 us after tm_en, at 54.2 us
 STEP = 2e-9          # linearised output step (~116 samples a period at 4.3 MHz)
 TMAX = 5e-9          # largest internal step (~46 a period)
 TONE_SPACING = 20e3  # start signal and loss sweep: one tone every 20 kHz
