@@ -526,7 +526,60 @@ named; "bench bias" means ideal 1 uA currents into the reference diodes and idea
   ~1250 a microsecond): 60 us would take ~31 min against the 12 core-minutes of R10.
 - Cause: not yet found; the 2 ns output step caps the internal step at 2 ns (2000 points in
   4 us at least), and the PWL noise adds a breakpoint every 20 ns.
-- Fix: open. Candidates: a larger tstep with a separate max step, fewer noise breakpoints.
+- Fix: see the next three items; the deck now takes its tones as one behavioural source and
+  the clock as a digital oscillator.
+
+### Test-mode transient slowed by trtol 1, and gear read the frequency low (tt, old cell)
+- Symptom: on a 14 us cut of the transient (build/w-test/tr, gear, KLU, reltol 1e-3, largest
+  step 10 ns) the run took 140 s and the oscillation read 4.116 MHz. With trap and 5 ns it took
+  97 s and read 4.152 MHz; trap at 2.5 ns read 4.156 MHz, gear at 5 ns 4.138 MHz in 162 s.
+- Cause: with any XSPICE A device in the deck ngspice lowers trtol from 7 to 1 for the whole
+  circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the truncation-error control keeps
+  the steps short; gear's numerical damping at ~23 steps a period lowers the frequency by ~1 %
+  (4.088 MHz with `set xtrtol=7`, which halves the time, so that was dropped).
+- Fix: the transient alone runs trap with a 5 ns largest step (~46 a period), trtol left at 1.
+  Its window was also cut to 55 us (tm_en at 1 us, valid at 54.2 us, read at 54.9 us).
+
+### Test-mode static runs spent minutes in their operating points
+- Symptom: at tt (build/w-test/testmode-tt-a) cap_mode1 took 162 s and loss_en1 141 s, the
+  normal-mode decks 14 s. At slow each deck took 2 to 6 min, normal mode included.
+- Cause: with neg_gm on (and at slow in either mode) the direct Newton iteration, both gmin
+  schemes and source stepping fail before ngspice's transient op succeeds, and the AC or
+  noise analysis repeats the whole sequence after the deck's own op.
+- Fix: partial. The later static decks start from the normal-mode operating point (.nodeset):
+  cap_mode1 64 s at tt (testmode-tt-c). dynamic gmin stepping clears the nodeset, so the gain
+  is small where the first iteration fails. Skipping straight to the transient op (`optran 1 0
+  0`) was not taken: its 10 us end state need not be settled, and at slow the static decks still
+  take most of the bench's time.
+
+### neg_gm below twice the loss (R19, filter bias, transconductor of 6a3dc60)
+- Symptom: with the first cut (cross pair beside a diode pair) the testmode bench gave a loss at
+  n1 of 4.78 uS against -5.28 uS at tt (5.1 mV a side; testmode-tt-a); the old transconductor
+  gave -3.0 uS against 8.2 uS at slow_hot. The new cell's loss is 4.8 uS at tt, 7.6 at fast and
+  7.9 at slow_hot.
+- Cause: -G was the difference of the cross pair's conductance (weak inversion) and the diode
+  pair's (moderate inversion). The two follow temperature and current differently, so the
+  small difference collapsed at slow_hot, where the reference current is lowest (0.81 of tt,
+  I_ref follows vdd/R) and Vt highest.
+- Fix: the diode pair is replaced by two diode doublets (9:1 widths on a shared source, one
+  each way round), and every pair device runs in weak inversion, so all terms follow
+  I_ref/(n Vt) alike. The doublets conduct little near zero and most near +-n Vt ln 9, which
+  sets the amplitude. DC sweeps of the cell alone (ideal reference currents 1, 0.825, 0.81 and
+  1.21 uA into the bias diodes, n1 at 0.225 vdd) and a describing-function estimate chose
+  tails of 6 + 5 + 5 uA first: -15.3 uS against 7.6 uS at fast (35.5 mV a side, start 1.8 us;
+  testmode-fast-b) but -9.6 uS against 7.9 uS at slow_hot (16.8 mV a side; testmode-slow_hot-b).
+  The tails went to 10 + 8 + 8 uA (26 uA at tt against the 20 uA budget): -25.7 uS against
+  4.8 uS at tt (testmode-tt-c). The larger devices raise n1's capacitance (1.219 pF in normal
+  mode at tt against 1.174 pF with the first cut), which lowers the resonance by ~1.8 %.
+
+### neg_gm's sinks returned 1.6 times their nominal current (DC sweep of the cell, tt)
+- Symptom: the cell alone at its bias took 6 uA net out of each side of n1 (sinks 14.4 uA
+  each against 8.75 uA nominal).
+- Cause: the vbn reference is a 1/1 um diode, and a single 8.75 um finger carries more per um
+  of width in the model. The first cut's 6/1 sinks had the same excess, absorbed by n1's
+  common-mode loop.
+- Fix: sinks in 1 um fingers and tails in 2 um fingers, as their reference diodes: the net
+  current into n1 is -1.0 to +0.3 uA over the corners.
 
 ## Whole filter and its benches
 
