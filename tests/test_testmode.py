@@ -224,3 +224,12 @@ def test_fill_and_templates():
         assert ".end\n" not in body and ".endc" in body
     with pytest.raises(BenchError):
         testmode.template("missing")
+
+
+def test_transient_window_holds_the_count():
+    # valid rises 424 reference cycles (160 + 256 + 8) after tm_en, plus the clock's phase and
+    # the enable's synchroniser (53.19 us seen at tt)
+    valid_at = testmode.T_EN + 426 / 8e6
+    assert valid_at == pytest.approx(54.25e-6)
+    assert testmode.T_STOP - 0.1e-6 > valid_at + 0.5e-6
+    assert testmode.T_STOP - testmode.SETTLE_SPAN > testmode.T_EN + 20e-6
