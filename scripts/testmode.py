@@ -87,9 +87,9 @@ def deck(bench, name, nodeset="", **values):
 
 
 def static_run(bench, run_name, what, name, **values):
-    """One run whose operating point must pass check_op. It starts from the normal-mode
-    operating point of n1_capacitance where one is known, else as benchlib.live_run does
-    (plain, then from the power-up state). Returns the log."""
+    """One run whose operating point must pass check_op. It starts from the operating point
+    that n1_capacitance kept, where there is one, else as benchlib.live_run does (plain, then
+    from the power-up state). Returns the log."""
     def judge(text):
         check_op(text, what)
         return text
@@ -117,14 +117,14 @@ def check_op(text, what):
 
 
 def n1_capacitance(bench, code, mode):
-    """n1's differential capacitance; the normal-mode run's operating point becomes the start
-    of every later static run, whose test-mode operating point ngspice otherwise reaches only
-    after failed gmin and source stepping and a transient op, twice a deck (the op and the AC)."""
+    """n1's differential capacitance. Each run's operating point becomes the start of the next
+    static runs (normal mode for test mode, test mode for the loss and noise runs): from a
+    cold start ngspice reaches the test-mode point only after failed gmin and source stepping
+    and a transient op, twice a deck (the op and the AC), 2 to 6 min a deck at slow."""
     opraw = os.path.join(bench.dir, f"op_mode{mode}.raw")
     text = static_run(bench, f"cap_mode{mode}", f"n1 admittance, mode {mode}", "cap",
                       trim=benchlib.trim_sources(code), mode=mode, opraw=opraw)
-    if mode == 0:
-        bench.op_nodeset = benchlib.nodeset_lines(benchlib.read_last_point(opraw))
+    bench.op_nodeset = benchlib.nodeset_lines(benchlib.read_last_point(opraw))
     value = benchlib.need(benchlib.values(text), "cn1")
     if not (math.isfinite(value) and value > 0):
         raise BenchError(f"n1 capacitance {value!r} in mode {mode} is not a positive number")
