@@ -546,11 +546,13 @@ named; "bench bias" means ideal 1 uA currents into the reference diodes and idea
 - Cause: with neg_gm on (and at slow in either mode) the direct Newton iteration, both gmin
   schemes and source stepping fail before ngspice's transient op succeeds, and the AC or
   noise analysis repeats the whole sequence after the deck's own op.
-- Fix: partial. The later static decks start from the normal-mode operating point (.nodeset):
-  cap_mode1 64 s at tt (testmode-tt-c). dynamic gmin stepping clears the nodeset, so the gain
-  is small where the first iteration fails. Skipping straight to the transient op (`optran 1 0
-  0`) was not taken: its 10 us end state need not be settled, and at slow the static decks still
-  take most of the bench's time.
+- Fix: partial. Each static deck starts from the operating point of the one before (.nodeset):
+  the test-mode decks from normal mode, the loss and noise decks from test mode. From normal
+  mode cap_mode1 still took 64 s at tt and 6 min at slow (testmode-tt-c, testmode-slow-d):
+  dynamic gmin stepping clears the nodeset, so the gain is small where the first iteration
+  fails. At slow the plain operating point of the trim bench's fc deck also failed after
+  10 min before the power-up state gave it in 5 s. Skipping straight to the transient op
+  (`optran 1 0 0`) was not taken: its 10 us end state need not be settled.
 
 ### neg_gm below twice the loss (R19, filter bias, transconductor of 6a3dc60)
 - Symptom: with the first cut (cross pair beside a diode pair) the testmode bench gave a loss at
@@ -568,9 +570,25 @@ named; "bench bias" means ideal 1 uA currents into the reference diodes and idea
   1.21 uA into the bias diodes, n1 at 0.225 vdd) and a describing-function estimate chose
   tails of 6 + 5 + 5 uA first: -15.3 uS against 7.6 uS at fast (35.5 mV a side, start 1.8 us;
   testmode-fast-b) but -9.6 uS against 7.9 uS at slow_hot (16.8 mV a side; testmode-slow_hot-b).
-  The tails went to 10 + 8 + 8 uA (26 uA at tt against the 20 uA budget): -25.7 uS against
-  4.8 uS at tt (testmode-tt-c). The larger devices raise n1's capacitance (1.219 pF in normal
-  mode at tt against 1.174 pF with the first cut), which lowers the resonance by ~1.8 %.
+  The tails went to 10 + 8 + 8 uA at L = 0.3 um: -25.7 uS against 4.8 uS at tt
+  (testmode-tt-c), but n1's capacitance rose to 1.219 pF in normal mode against 1.174 pF with
+  the first cut. The final cell has tails of 11 + 9 + 9 uA (31 uA at tt against the 20 uA
+  budget) and L = 0.2 um: n1 1.197 pF, -25.0 uS against 4.82 uS, 43.0 mV a side at tt
+  (testmode-tt-d); -26.0 uS against 7.65 uS, 47.1 mV a side at fast (testmode-fast-d).
+- Also seen: the oscillation runs 3 % below the small-signal resonance of n1 (3.976 against
+  4.097 MHz at tt, 3.891 against 4.021 MHz at fast), on top of the resonance's own 5.4 % below
+  fc, so ratio reads 0.917 at tt and 0.920 at fast. With the first cut it ran 2.1 % below (old
+  transconductor, tt, 31.5 mV a side). The shift grows with neg_gm's excess over the loss and
+  with the amplitude (harmonic current in a resonator of Q ~6, and the devices' capacitance
+  over the swing); it is part of what R18 must absorb.
+
+### R7 dummy too small for the new neg_gm (fast, filter bias)
+- Symptom: with the dummy at W = 2.1 um, n1's capacitance in test mode was 1.37 % below normal
+  mode at fast (1.0929 against 1.1080 pF, testmode-fast-d).
+- Cause: the new neg_gm's devices change their capacitance more when the tails turn on, and
+  the new transconductor's input devices differ from those the dummy was sized on.
+- Fix: dummy W = 3.6 um: -0.26 % at tt (testmode-tt-d), -0.61 % at slow (testmode-slow-d) and
+  -0.55 % at fast (fast's two cap decks rerun with the new mux, build/w-test/capchk).
 
 ### neg_gm's sinks returned 1.6 times their nominal current (DC sweep of the cell, tt)
 - Symptom: the cell alone at its bias took 6 uA net out of each side of n1 (sinks 14.4 uA
