@@ -40,6 +40,7 @@ START_SEED = 20260       # fixed seed of the start signal's phases
 SETTLE_SPAN = 20e-6  # settled amplitude: median envelope over the last 20 us
 SPREAD = 0.10        # ... within +-10% of it there
 OP_CM_TOL = 0.1      # n1's common mode within 0.1 V of vcm at each AC run's operating point
+OP_DIFF_TOL = 5e-3   # ... and its differential voltage within 5 mV of zero
 N1 = "xdut.xcore.n1"
 PLACEHOLDER = re.compile(r"@([a-z][a-z0-9_]*)@")
 
@@ -86,18 +87,18 @@ def deck(bench, name, nodeset="", **values):
     return benchlib.filter_deck(bench.header, bench.netlist, benchlib.HARNESS + fill(body, **values), title, nodeset)
 
 
-def static_run(bench, run_name, what, name, **values):
+def static_run(bench, run_name, what, name, start=None, at_rest=True, **values):
     """One run whose operating point must pass check_op. It starts from the operating point
-    that n1_capacitance kept, where there is one, else as benchlib.live_run does (plain, then
-    from the power-up state). Returns the log."""
+    that n1_capacitance kept in mode `start`, where there is one, else as benchlib.live_run
+    does (plain, then from the power-up state). Returns the log."""
     def judge(text):
-        check_op(text, what)
+        check_op(text, what, at_rest)
         return text
 
     def make(nodeset):
         return deck(bench, name, nodeset, **values)
 
-    known = getattr(bench, "op_nodeset", None)
+    known = getattr(bench, "op_nodesets", {}).get(start)
     if known:
         try:
             return judge(benchlib.run(bench.dir, run_name, make(known)))
@@ -106,29 +107,40 @@ def static_run(bench, run_name, what, name, **values):
     return benchlib.live_run(bench, run_name, make, judge, plain_first=getattr(bench, "power_up", None) is None)
 
 
-def check_op(text, what):
+def check_op(text, what, at_rest=True):
     """n1's common mode must sit near vcm: else the AC runs linearise a wrong operating point
-    (seen: test mode latched with n1 and n2 at ~0.84 V)."""
+    (seen: test mode latched with n1 and n2 at ~0.84 V). at_rest: n1's differential voltage
+    must be near zero too, because where every DC method fails ngspice takes the end of a
+    10 us transient as the operating point, and with neg_gm on that was seen mid-oscillation
+    (67 mV at slow)."""
     found = benchlib.values(text)
     cm, vcm = benchlib.need(found, "n1cm_v"), benchlib.need(found, "vcm_v")
     if abs(cm - vcm) > OP_CM_TOL:
         raise BenchError(f"{what}: n1's common mode is {cm:.3f} V against vcm {vcm:.3f} V at the operating "
                          f"point: not the intended one")
+    diff = benchlib.need(found, "n1d_v")
+    if at_rest and abs(diff) > OP_DIFF_TOL:
+        raise BenchError(f"{what}: n1's differential voltage is {1e3 * diff:.2f} mV at the operating point: "
+                         f"not a DC solution")
+    return diff
 
 
 def n1_capacitance(bench, code, mode):
-    """n1's differential capacitance. Each run's operating point becomes the start of the next
-    static runs (normal mode for test mode, test mode for the loss and noise runs): from a
+    """n1's differential capacitance and n1's differential voltage at the operating point.
+    Each run's operating point becomes the start of the later static runs in its mode: from a
     cold start ngspice reaches the test-mode point only after failed gmin and source stepping
     and a transient op, twice a deck (the op and the AC), 2 to 6 min a deck at slow."""
     opraw = os.path.join(bench.dir, f"op_mode{mode}.raw")
-    text = static_run(bench, f"cap_mode{mode}", f"n1 admittance, mode {mode}", "cap",
-                      trim=benchlib.trim_sources(code), mode=mode, opraw=opraw)
-    bench.op_nodeset = benchlib.nodeset_lines(benchlib.read_last_point(opraw))
+    text = static_run(bench, f"cap_mode{mode}", f"n1 admittance, mode {mode}", "cap", start=0 if mode else None,
+                      at_rest=mode == 0, trim=benchlib.trim_sources(code), mode=mode, opraw=opraw)
+    diff = check_op(text, f"n1 admittance, mode {mode}", at_rest=False)
+    if abs(diff) <= OP_DIFF_TOL:
+        bench.op_nodesets = getattr(bench, "op_nodesets", {})
+        bench.op_nodesets[mode] = benchlib.nodeset_lines(benchlib.read_last_point(opraw))
     value = benchlib.need(benchlib.values(text), "cn1")
     if not (math.isfinite(value) and value > 0):
         raise BenchError(f"n1 capacitance {value!r} in mode {mode} is not a positive number")
-    return value
+    return value, diff
 
 
 def tone_grid(fc):
@@ -141,11 +153,13 @@ def tone_grid(fc):
 
 
 def resonance(bench, code, en, grid):
-    """Test mode: (f where Im Y = 0, Re Y there, freq array, |Z| array) on the tone grid."""
+    """Test mode: (f where Im Y = 0, Re Y there, freq array, |Z| array, n1's differential
+    voltage at the operating point) on the tone grid."""
     f1, f2, count = grid
     out = os.path.join(bench.dir, f"loss_en{en}.txt")
-    static_run(bench, f"loss_en{en}", f"resonance, tm_en {en}", "loss", trim=benchlib.trim_sources(code), en=en,
-               points=count, f1=f"{f1:.10g}", f2=f"{f2:.10g}", out=out)
+    text = static_run(bench, f"loss_en{en}", f"resonance, tm_en {en}", "loss", start=en, at_rest=en == 0,
+                      trim=benchlib.trim_sources(code), en=en, points=count, f1=f"{f1:.10g}", f2=f"{f2:.10g}", out=out)
+    diff = check_op(text, f"resonance, tm_en {en}", at_rest=False)
     data = measure.read_columns(out, 4)
     freq, yr, yi, zm = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     if len(freq) != count or np.max(np.abs(freq / np.linspace(f1, f2, count) - 1)) > 1e-6:
@@ -153,14 +167,15 @@ def resonance(bench, code, en, grid):
     for i in range(len(freq) - 1):
         if yi[i] < 0 <= yi[i + 1]:
             frac = -yi[i] / (yi[i + 1] - yi[i])
-            return freq[i] + frac * (freq[i + 1] - freq[i]), yr[i] + frac * (yr[i + 1] - yr[i]), freq, zm
+            return freq[i] + frac * (freq[i + 1] - freq[i]), yr[i] + frac * (yr[i + 1] - yr[i]), freq, zm, diff
     raise BenchError(f"no resonance of n1's admittance between {f1:g} and {f2:g} Hz (tm_en {en})")
 
 
 def noise_current(bench, code, fc, freq_z, zmag):
     """(i_n in A/sqrt(Hz) at n1 around fc, rms differential noise voltage at n1, tm_en 0)."""
     out = os.path.join(bench.dir, "noise.txt")
-    static_run(bench, "noise", "noise, test mode, neg_gm off", "noise", trim=benchlib.trim_sources(code), out=out)
+    static_run(bench, "noise", "noise, test mode, neg_gm off", "noise", start=0, trim=benchlib.trim_sources(code),
+               out=out)
     data = measure.read_columns(out, 2)
     freq, dens = data[:, 0], data[:, 1]
     # integrated here (trapezoid of the density squared): ngspice's onoise_total was seen nan
@@ -232,7 +247,7 @@ def transient(bench, code, start):
                   t_read=f"{T_STOP - 0.1e-6:.6g}", t_check=f"{T_EN - 0.1e-6:.6g}", out=out)
 
     def judge(text):
-        check_op(text, "transient, normal mode just before tm_en")
+        check_op(text, "transient, normal mode just before tm_en", at_rest=False)
         return text
 
     # first from the plain operating point with KLU; where that fails (seen at slow) or is not the
@@ -282,11 +297,11 @@ def body():
     code, tried = trim.search(bench)
     print("searched codes (27 C, 1.2 V): " + ", ".join(f"{c}: {f / 1e6:.4f} MHz" for c, f in sorted(tried.items())))
     fc = trim.cutoff_at(bench, bench.header, code, "fc_corner")
-    c_norm = n1_capacitance(bench, code, 0)
-    c_test = n1_capacitance(bench, code, 1)
+    c_norm, _ = n1_capacitance(bench, code, 0)
+    c_test, test_diff = n1_capacitance(bench, code, 1)
     grid = tone_grid(fc)
-    f_off, g_loss, freq_z, zmag = resonance(bench, code, 0, grid)
-    f_on, g_net, _, _ = resonance(bench, code, 1, grid)
+    f_off, g_loss, freq_z, zmag, _ = resonance(bench, code, 0, grid)
+    f_on, g_net, _, _, net_diff = resonance(bench, code, 1, grid)
     i_n, noise_rms = noise_current(bench, code, fc, freq_z, zmag)
     freq, amplitude, phases = start_tones(START_FRACTION * i_n, grid)
     inject_rms = start_rms(amplitude, zmag)
@@ -299,11 +314,16 @@ def body():
     print(f"c_n1_normal_pf = {1e12 * c_norm:.6g}")
     print(f"c_n1_test_pf = {1e12 * c_test:.6g}")
     print(f"c_n1_diff_pct = {100 * (c_test / c_norm - 1):.4g}")
+    print(f"n1_offset_test_mv = {1e3 * test_diff:.4g}")
     print(f"f_res_mhz = {f_off / 1e6:.6g}")
     print(f"g_loss_us = {1e6 * g_loss:.4g}")
-    print(f"g_net_us = {1e6 * g_net:.4g}")
-    print(f"g_neg_us = {1e6 * (g_net - g_loss):.4g}")
-    print(f"neg_over_loss = {(g_loss - g_net) / g_loss:.4g}")
+    print(f"n1_offset_net_mv = {1e3 * net_diff:.4g}")
+    if abs(net_diff) <= OP_DIFF_TOL:
+        print(f"g_net_us = {1e6 * g_net:.4g}")
+        print(f"g_neg_us = {1e6 * (g_net - g_loss):.4g}")
+        print(f"neg_over_loss = {(g_loss - g_net) / g_loss:.4g}")
+    else:
+        print("neg_gm's conductance not given: the test-mode operating point with neg_gm on is not a DC solution")
     print(f"noise_in_pa = {1e12 * i_n:.4g}")
     print(f"noise_uv = {1e6 * noise_rms:.4g}")
     print(f"inject_fraction = {START_FRACTION:g}")

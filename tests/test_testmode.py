@@ -233,3 +233,18 @@ def test_transient_window_holds_the_count():
     assert valid_at == pytest.approx(54.25e-6)
     assert testmode.T_STOP - 0.1e-6 > valid_at + 0.5e-6
     assert testmode.T_STOP - testmode.SETTLE_SPAN > testmode.T_EN + 20e-6
+
+
+def test_check_op_refuses_a_point_mid_oscillation():
+    def log(cm, vcm, diff):
+        return f"n1cm_v = {cm}\nvcm_v = {vcm}\nn1d_v = {diff}\n"
+    assert testmode.check_op(log(0.27, 0.27, 1e-3), "x") == pytest.approx(1e-3)
+    assert testmode.check_op(log(0.27, 0.27, -4e-3), "x") == pytest.approx(-4e-3)
+    for diff in (0.067, -0.067, 6e-3):
+        with pytest.raises(BenchError):
+            testmode.check_op(log(0.245, 0.244, diff), "x")
+        assert testmode.check_op(log(0.245, 0.244, diff), "x", at_rest=False) == pytest.approx(diff)
+    with pytest.raises(BenchError):
+        testmode.check_op(log(0.40, 0.27, 0.0), "x", at_rest=False)       # latched common mode
+    with pytest.raises(BenchError):
+        testmode.check_op("n1cm_v = 0.27\nvcm_v = 0.27\n", "x")           # no differential printed
