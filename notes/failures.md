@@ -582,6 +582,16 @@ named; "bench bias" means ideal 1 uA currents into the reference diodes and idea
   with the amplitude (harmonic current in a resonator of Q ~6, and the devices' capacitance
   over the swing); it is part of what R18 must absorb.
 
+### neg_gm's conductance at slow read from a point mid-oscillation (slow, filter bias)
+- Symptom: at slow the testmode bench gave -6.6 uS for neg_gm (2.4 times a loss of 2.8 uS)
+  where the cell alone at its bias gives about -23 uS (testmode-slow-d).
+- Cause: every DC method failed for the test-mode decks with neg_gm on, and ngspice took the
+  end of its 10 us transient op as the operating point; the oscillator had started, and n1p
+  and n1n stood 67 mV apart, so the AC linearised a compressed neg_gm. The check on n1's
+  common mode alone passed it.
+- Fix: each static deck prints n1's differential voltage at its operating point; runs with
+  neg_gm off fail beyond 5 mV, and neg_gm's conductance is given only from a DC solution.
+
 ### R7 dummy too small for the new neg_gm (fast, filter bias)
 - Symptom: with the dummy at W = 2.1 um, n1's capacitance in test mode was 1.37 % below normal
   mode at fast (1.0929 against 1.1080 pF, testmode-fast-d).
