@@ -705,9 +705,15 @@ ngspice 45 and the kit's models at the corner named.
 - Symptom: at slow the transient's plain operating point failed ("transient op failed,
   timestep too small"); from the power-up state the run then stopped at 11.5 us, 9.5 us after
   tm_en rose, "timestep too small, cause unrecorded".
-- Cause: not found yet (the oscillator starting in test mode at ss, -20 C, 1.08 V; the same
-  deck runs at the other corners).
-- Fix: open; the testmode rows stand in signoff/pending.
+- Cause: not isolated. A 0.8 us cut of that deck from 10.8 us (build/w-test/r21, gear, reltol
+  1e-3, 10 ns largest step, analog clock) stopped at the same 11.527 us with the step at
+  1.25e-20 s; with reltol 1e-4 it passed; cshunt 1e-17 F did not help. The step collapsed
+  after growing normally, as in a Newton failure at one point rather than a slow stiffening.
+- Fix: the transient now runs trap with a 5 ns largest step and the digital clock. With the new
+  transconductor and neg_gm the slow deck, run from its power-up state as the bench runs it,
+  completed 55 us in 537 s (build/w-test/r21new): code 127, 37.8 mV a side, start 0.89 us,
+  ratio 0.931. The bench itself at slow still exceeds signoff's 30 minutes before its
+  transient ends (see the static runs item).
 
 ### Every mismatch sample simulated its own nominal (CI run of 04:49)
 - Symptom: mc took 1.5-2.5 min a sample, half of it the nominal, the same for all 30.
