@@ -574,7 +574,10 @@ named; "bench bias" means ideal 1 uA currents into the reference diodes and idea
   (testmode-tt-c), but n1's capacitance rose to 1.219 pF in normal mode against 1.174 pF with
   the first cut. The final cell has tails of 11 + 9 + 9 uA (31 uA at tt against the 20 uA
   budget) and L = 0.2 um: n1 1.197 pF, -25.0 uS against 4.82 uS, 43.0 mV a side at tt
-  (testmode-tt-d); -26.0 uS against 7.65 uS, 47.1 mV a side at fast (testmode-fast-d).
+  (testmode-tt-d); -26.0 uS against 7.65 uS, 47.1 mV a side at fast (testmode-fast-d);
+  -16.75 uS against 7.93 uS (2.11), 33.3 mV a side at slow_hot (testmode-slow_hot-d); 37.8 mV
+  a side at slow (build/w-test/r21new), where the bench's conductance figure was not valid
+  (next items) and the cell alone gives ~-23 uS against a loss of 2.8 uS.
 - Also seen: the oscillation runs 3 % below the small-signal resonance of n1 (3.976 against
   4.097 MHz at tt, 3.891 against 4.021 MHz at fast), on top of the resonance's own 5.4 % below
   fc, so ratio reads 0.917 at tt and 0.920 at fast. With the first cut it ran 2.1 % below (old
