@@ -599,7 +599,91 @@ named; "bench bias" means ideal 1 uA currents into the reference diodes and idea
   ~1250 a microsecond): 60 us would take ~31 min against the 12 core-minutes of R10.
 - Cause: not yet found; the 2 ns output step caps the internal step at 2 ns (2000 points in
   4 us at least), and the PWL noise adds a breakpoint every 20 ns.
-- Fix: open. Candidates: a larger tstep with a separate max step, fewer noise breakpoints.
+- Fix: see the next three items; the deck now takes its tones as one behavioural source and
+  the clock as a digital oscillator.
+
+### Test-mode transient slowed by trtol 1, and gear read the frequency low (tt, old cell)
+- Symptom: on a 14 us cut of the transient (build/w-test/tr, gear, KLU, reltol 1e-3, largest
+  step 10 ns) the run took 140 s and the oscillation read 4.116 MHz. With trap and 5 ns it took
+  97 s and read 4.152 MHz; trap at 2.5 ns read 4.156 MHz, gear at 5 ns 4.138 MHz in 162 s.
+- Cause: with any XSPICE A device in the deck ngspice lowers trtol from 7 to 1 for the whole
+  circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the truncation-error control keeps
+  the steps short; gear's numerical damping at ~23 steps a period lowers the frequency by ~1 %
+  (4.088 MHz with `set xtrtol=7`, which halves the time, so that was dropped).
+- Fix: the transient alone runs trap with a 5 ns largest step (~46 a period), trtol left at 1.
+  Its window was also cut to 55 us (tm_en at 1 us, valid at 54.2 us, read at 54.9 us).
+
+### Test-mode static runs spent minutes in their operating points
+- Symptom: at tt (build/w-test/testmode-tt-a) cap_mode1 took 162 s and loss_en1 141 s, the
+  normal-mode decks 14 s. At slow each deck took 2 to 6 min, normal mode included.
+- Cause: with neg_gm on (and at slow in either mode) the direct Newton iteration, both gmin
+  schemes and source stepping fail before ngspice's transient op succeeds, and the AC or
+  noise analysis repeats the whole sequence after the deck's own op.
+- Fix: partial. Each static deck starts from the operating point of the one before (.nodeset):
+  the test-mode decks from normal mode, the loss and noise decks from test mode. From normal
+  mode cap_mode1 still took 64 s at tt and 6 min at slow (testmode-tt-c, testmode-slow-d):
+  dynamic gmin stepping clears the nodeset, so the gain is small where the first iteration
+  fails. At slow the plain operating point of the trim bench's fc deck also failed after
+  10 min before the power-up state gave it in 5 s. Skipping straight to the transient op
+  (`optran 1 0 0`) was not taken: its 10 us end state need not be settled.
+
+### neg_gm below twice the loss (R19, filter bias, transconductor of 6a3dc60)
+- Symptom: with the first cut (cross pair beside a diode pair) the testmode bench gave a loss at
+  n1 of 4.78 uS against -5.28 uS at tt (5.1 mV a side; testmode-tt-a); the old transconductor
+  gave -3.0 uS against 8.2 uS at slow_hot. The new cell's loss is 4.8 uS at tt, 7.6 at fast and
+  7.9 at slow_hot.
+- Cause: -G was the difference of the cross pair's conductance (weak inversion) and the diode
+  pair's (moderate inversion). The two follow temperature and current differently, so the
+  small difference collapsed at slow_hot, where the reference current is lowest (0.81 of tt,
+  I_ref follows vdd/R) and Vt highest.
+- Fix: the diode pair is replaced by two diode doublets (9:1 widths on a shared source, one
+  each way round), and every pair device runs in weak inversion, so all terms follow
+  I_ref/(n Vt) alike. The doublets conduct little near zero and most near +-n Vt ln 9, which
+  sets the amplitude. DC sweeps of the cell alone (ideal reference currents 1, 0.825, 0.81 and
+  1.21 uA into the bias diodes, n1 at 0.225 vdd) and a describing-function estimate chose
+  tails of 6 + 5 + 5 uA first: -15.3 uS against 7.6 uS at fast (35.5 mV a side, start 1.8 us;
+  testmode-fast-b) but -9.6 uS against 7.9 uS at slow_hot (16.8 mV a side; testmode-slow_hot-b).
+  The tails went to 10 + 8 + 8 uA at L = 0.3 um: -25.7 uS against 4.8 uS at tt
+  (testmode-tt-c), but n1's capacitance rose to 1.219 pF in normal mode against 1.174 pF with
+  the first cut. The final cell has tails of 11 + 9 + 9 uA (31 uA at tt against the 20 uA
+  budget) and L = 0.2 um: n1 1.197 pF, -25.0 uS against 4.82 uS, 43.0 mV a side at tt
+  (testmode-tt-d); -26.0 uS against 7.65 uS, 47.1 mV a side at fast (testmode-fast-d);
+  -16.75 uS against 7.93 uS (2.11), 33.3 mV a side at slow_hot (testmode-slow_hot-d); 37.8 mV
+  a side at slow (build/w-test/r21new), where the bench's conductance figure was not valid
+  (next items) and the cell alone gives ~-23 uS against a loss of 2.8 uS.
+- Also seen: the oscillation runs 3 % below the small-signal resonance of n1 (3.976 against
+  4.097 MHz at tt, 3.891 against 4.021 MHz at fast), on top of the resonance's own 5.4 % below
+  fc, so ratio reads 0.917 at tt and 0.920 at fast. With the first cut it ran 2.1 % below (old
+  transconductor, tt, 31.5 mV a side). The shift grows with neg_gm's excess over the loss and
+  with the amplitude (harmonic current in a resonator of Q ~6, and the devices' capacitance
+  over the swing); it is part of what R18 must absorb.
+
+### neg_gm's conductance at slow read from a point mid-oscillation (slow, filter bias)
+- Symptom: at slow the testmode bench gave -6.6 uS for neg_gm (2.4 times a loss of 2.8 uS)
+  where the cell alone at its bias gives about -23 uS (testmode-slow-d).
+- Cause: every DC method failed for the test-mode decks with neg_gm on, and ngspice took the
+  end of its 10 us transient op as the operating point; the oscillator had started, and n1p
+  and n1n stood 67 mV apart, so the AC linearised a compressed neg_gm. The check on n1's
+  common mode alone passed it.
+- Fix: each static deck prints n1's differential voltage at its operating point; runs with
+  neg_gm off fail beyond 5 mV, and neg_gm's conductance is given only from a DC solution.
+
+### R7 dummy too small for the new neg_gm (fast, filter bias)
+- Symptom: with the dummy at W = 2.1 um, n1's capacitance in test mode was 1.37 % below normal
+  mode at fast (1.0929 against 1.1080 pF, testmode-fast-d).
+- Cause: the new neg_gm's devices change their capacitance more when the tails turn on, and
+  the new transconductor's input devices differ from those the dummy was sized on.
+- Fix: dummy W = 3.6 um: -0.26 % at tt (testmode-tt-d), -0.61 % at slow (testmode-slow-d) and
+  -0.55 % at fast (fast's two cap decks rerun with the new mux, build/w-test/capchk).
+
+### neg_gm's sinks returned 1.6 times their nominal current (DC sweep of the cell, tt)
+- Symptom: the cell alone at its bias took 6 uA net out of each side of n1 (sinks 14.4 uA
+  each against 8.75 uA nominal).
+- Cause: the vbn reference is a 1/1 um diode, and a single 8.75 um finger carries more per um
+  of width in the model. The first cut's 6/1 sinks had the same excess, absorbed by n1's
+  common-mode loop.
+- Fix: sinks in 1 um fingers and tails in 2 um fingers, as their reference diodes: the net
+  current into n1 is -1.0 to +0.3 uA over the corners.
 
 ## Whole filter and its benches
 
@@ -700,9 +784,15 @@ ngspice 45 and the kit's models at the corner named.
 - Symptom: at slow the transient's plain operating point failed ("transient op failed,
   timestep too small"); from the power-up state the run then stopped at 11.5 us, 9.5 us after
   tm_en rose, "timestep too small, cause unrecorded".
-- Cause: not found yet (the oscillator starting in test mode at ss, -20 C, 1.08 V; the same
-  deck runs at the other corners).
-- Fix: open; the testmode rows stand in signoff/pending.
+- Cause: not isolated. A 0.8 us cut of that deck from 10.8 us (build/w-test/r21, gear, reltol
+  1e-3, 10 ns largest step, analog clock) stopped at the same 11.527 us with the step at
+  1.25e-20 s; with reltol 1e-4 it passed; cshunt 1e-17 F did not help. The step collapsed
+  after growing normally, as in a Newton failure at one point rather than a slow stiffening.
+- Fix: the transient now runs trap with a 5 ns largest step and the digital clock. With the new
+  transconductor and neg_gm the slow deck, run from its power-up state as the bench runs it,
+  completed 55 us in 537 s (build/w-test/r21new): code 127, 37.8 mV a side, start 0.89 us,
+  ratio 0.931. The bench itself at slow still exceeds signoff's 30 minutes before its
+  transient ends (see the static runs item).
 
 ### Every mismatch sample simulated its own nominal (CI run of 04:49)
 - Symptom: mc took 1.5-2.5 min a sample, half of it the nominal, the same for all 30.
