@@ -45,7 +45,7 @@ save @n.xdut.xcore.xbuf.xmsp.nsg13_lv_pmos[ids] @n.xdut.xcore.xbuf.xmsn.nsg13_lv
 foreach m xmt xm9 xm10 xip
   save @n.xdut.xcore.xcmp.{$m}.nsg13_lv_pmos[ids]
 end
-foreach m xmtx xmtd xip xtgu
+foreach m xmtx xmta xmtb xip xtgu
   save @n.xdut.xcore.xneg.{$m}.nsg13_lv_pmos[ids]
 end
 tran 5n 3u
@@ -63,7 +63,7 @@ foreach m xmt xm9 xm10 xip
   let icmp = icmp + @n.xdut.xcore.xcmp.{$m}.nsg13_lv_pmos[ids]
 end
 let ineg = 0 * itot
-foreach m xmtx xmtd xip xtgu
+foreach m xmtx xmta xmtb xip xtgu
   let ineg = ineg + @n.xdut.xcore.xneg.{$m}.nsg13_lv_pmos[ids]
 end
 meas tran isup avg itot from=1u to=3u
