@@ -27,17 +27,17 @@ XPDBp dp sel bp vdd sg13_lv_pmos w=1u l=0.13u
 XNDBn dn selb bn vss sg13_lv_nmos w=2u l=0.13u
 XPDBn dn sel bn vdd sg13_lv_pmos w=1u l=0.13u
 
-* dummy gate load: PMOS gates in strong inversion (channel and body at vdd), L and fingers as
-* the transconductor's input devices; W set so that n1's capacitance is the same in both modes
-* with neg_gm's rise when it turns on (about 6 fF of n1 per um of W)
-XDp1 vdd dp vdd vdd sg13_lv_pmos w=3.6u l=0.5u ng=2
-XDp2 vdd dp vdd vdd sg13_lv_pmos w=3.6u l=0.5u ng=2
-XDn1 vdd dn vdd vdd sg13_lv_pmos w=3.6u l=0.5u ng=2
-XDn2 vdd dn vdd vdd sg13_lv_pmos w=3.6u l=0.5u ng=2
+* dummy gate load: PMOS gates in strong inversion (channel and body at vdd), L as
+* the transconductor's input devices
+XDp1 vdd dp vdd vdd sg13_lv_pmos w=1u l=0.5u
+XDp2 vdd dp vdd vdd sg13_lv_pmos w=1u l=0.5u
+XDn1 vdd dn vdd vdd sg13_lv_pmos w=1u l=0.5u
+XDn2 vdd dn vdd vdd sg13_lv_pmos w=1u l=0.5u
 
-* and the phase-lead MIM that each transconductor input carries
-XDCp dp vss cap_cmim w=8.1u l=8.1u
-XDCn dn vss cap_cmim w=8.1u l=8.1u
+* and the phase-lead MIM that each transconductor input carries, less what neg_gm adds to n1
+* when it turns on
+XDCp dp vss cap_cmim w=8.3u l=8.3u
+XDCn dn vss cap_cmim w=8.3u l=8.3u
 
 * estimated wire loads
 XCW1 outp vss cparasitic c=2f

@@ -89,8 +89,8 @@ XKX cml vbn vss vss sg13_lv_nmos w=1.5u l=1u
 * edge and lifts fc above the n1-n2 resonance; a MIM from each input gate to the X node it
 * drives takes most of the lag back (a MIM from input to output would not: the two cells
 * between a pair of nodes make it a bridge of equal capacitors)
-XCXa inp x1 cap_cmim w=8.1u l=8.1u
-XCXb inn x2 cap_cmim w=8.1u l=8.1u
+XCXa inp x1 cap_cmim w=9.6u l=9.6u
+XCXb inn x2 cap_cmim w=9.6u l=9.6u
 
 * cascode loops' dominant pole
 XCC1 g1 vss cap_cmim w=7u l=7u

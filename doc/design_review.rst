@@ -108,7 +108,7 @@ bookkeeping error.
      - Sixteen steps of at most 2 % below code 16 cannot reach k = 0.70; no row measured the
        span.
      - medium
-     - Geometric steps of 2.300 % below and 1.796 % above code 16 (k = 0.695 to 1.306, so the
+     - Geometric steps of 2.300 % below and 1.816 % above code 16 (k = 0.695 to 1.310, so the
        servo's error at the ends still leaves 0.70-1.30); quantisation +-1.15 %.
      - rows trim_span_low and trim_span_high (loops bench k0, k31, in the whole filter).
    * - R12

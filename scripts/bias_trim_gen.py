@@ -10,10 +10,10 @@ taps of code 16 (k = 1). Two trees of NMOS pass switches, one a half, take the t
 on the trim pins to the servo amplifier's gates, so no current flows through a switch.
 
 k(c) is geometric: k(16) = 1, k(0) = K0, k(31) = K31; the steps below code 16 are
-(1/K0)^(1/16) and above it K31^(1/15). With K0 = 0.695 and K31 = 1.306 the steps are 2.300 %
-and 1.796 %: the trim spans 0.70 to 1.30 (the specification's +-30 %) with about half a percent
-to spare for the servo's error at the ends (k31 came out at 1.2972 at fast with 1.301), and the
-worst half step, the quantisation error, is 1.15 %.
+(1/K0)^(1/16) and above it K31^(1/15). With K0 = 0.695 and K31 = 1.310 the steps are 2.300 %
+and 1.816 %: the trim spans 0.70 to 1.30 (the specification's +-30 %) with room for the servo's
+error at the ends (at fast k(31) comes out about 0.3 % below its design value), and the worst
+half step, the quantisation error, is 1.15 %.
 
 A segment's resistance is (rsh/weff)*l + 2*rend with, for w = 1 um, rsh/weff = 256.9 ohm/um
 and 2*rend = 70 ohm (the kit's rppd at 27 C, typical; read from a simulation of two lengths).
@@ -34,7 +34,7 @@ import os
 import sys
 
 K0 = 0.695          # k at code 0
-K31 = 1.306         # k at code 31
+K31 = 1.310         # k at code 31
 CODES = 32
 MID = 16            # the untrimmed code, k = 1
 R_U = 50e3          # ohm: u / I_string (u = 50 mV at 1.2 V, I_string = 1 uA)

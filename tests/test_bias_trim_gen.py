@@ -19,7 +19,7 @@ def test_ends_and_middle():
     assert gen.k_of_code(31) >= 1.30
     # and not by a wide margin: a factor-2 slip in an exponent would overshoot
     assert gen.k_of_code(0) > 0.69
-    assert gen.k_of_code(31) < 1.31
+    assert gen.k_of_code(31) < 1.32
 
 
 def test_monotonic_and_steps():
@@ -32,7 +32,7 @@ def test_monotonic_and_steps():
     above = {round(ks[c + 1] / ks[c], 9) for c in range(16, 31)}
     assert len(below) == 1 and len(above) == 1
     assert below.pop() == pytest.approx(1.02300, abs=1e-5)
-    assert above.pop() == pytest.approx(1.01796, abs=1e-5)
+    assert above.pop() == pytest.approx(1.01816, abs=1e-5)
 
 
 @pytest.mark.parametrize("bad", [-1, 32, 1.5, None, "16"])

@@ -60,29 +60,29 @@ xg45 n4p n4n n5p n5n cm5 cm5 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
 xg_l n5p n5n n5n n5p cm5 cm5 vc1 vc2 vcm vx vbn vbp vdd vss transconductor
 
 * --- node capacitors: two antiparallel MIM halves a node, each with its bottom plate ---
-* n1: C = 1.144 pF, of which 0.879 pF is on the node already (three cells' grounded MIM, two
-* cells' phase-lead MIMs, gates, drains, neg_gm, comparator, mux dummy, wires); MIM 0.265 pF
-XC1a n1p n1n cap_cmim w=9.35u l=9.35u
-XC1b n1n n1p cap_cmim w=9.35u l=9.35u
+* n1: C = 1.144 pF, of which 0.892 pF is on the node already (three cells' grounded MIM, two
+* cells' phase-lead MIMs, gates, drains, neg_gm, comparator, mux dummy, wires); MIM 0.252 pF
+XC1a n1p n1n cap_cmim w=9.12u l=9.12u
+XC1b n1n n1p cap_cmim w=9.12u l=9.12u
 XB1a n1n vss cparasitic c=3.4f
 XB1b n1p vss cparasitic c=3.4f
-* n5: C = 1.144 pF, 0.622 pF on the node already (two cells, the buffer); MIM 0.520 pF
-XC5a n5p n5n cap_cmim w=13.11u l=13.11u
-XC5b n5n n5p cap_cmim w=13.11u l=13.11u
+* n5: C = 1.144 pF, 0.638 pF on the node already (two cells, the buffer); MIM 0.506 pF
+XC5a n5p n5n cap_cmim w=12.93u l=12.93u
+XC5b n5n n5p cap_cmim w=12.93u l=12.93u
 XB5a n5n vss cparasitic c=4.6f
 XB5b n5p vss cparasitic c=4.6f
-* n2, n4: C = 2.994 pF, 0.589 pF on the node already (two cells); MIM 2.405 pF
-XC2a n2p n2n cap_cmim w=28.26u l=28.26u
-XC2b n2n n2p cap_cmim w=28.26u l=28.26u
+* n2, n4: C = 2.994 pF, 0.601 pF on the node already (two cells); MIM 2.393 pF
+XC2a n2p n2n cap_cmim w=28.19u l=28.19u
+XC2b n2n n2p cap_cmim w=28.19u l=28.19u
 XB2a n2n vss cparasitic c=13.9f
 XB2b n2p vss cparasitic c=13.9f
-XC4a n4p n4n cap_cmim w=28.26u l=28.26u
-XC4b n4n n4p cap_cmim w=28.26u l=28.26u
+XC4a n4p n4n cap_cmim w=28.19u l=28.19u
+XC4b n4n n4p cap_cmim w=28.19u l=28.19u
 XB4a n4n vss cparasitic c=13.9f
 XB4b n4p vss cparasitic c=13.9f
-* n3: C = 3.701 pF, 0.596 pF on the node already (two cells); MIM 3.105 pF
-XC3a n3p n3n cap_cmim w=32.12u l=32.12u
-XC3b n3n n3p cap_cmim w=32.12u l=32.12u
+* n3: C = 3.701 pF, 0.607 pF on the node already (two cells); MIM 3.094 pF
+XC3a n3p n3n cap_cmim w=32.06u l=32.06u
+XC3b n3n n3p cap_cmim w=32.06u l=32.06u
 XB3a n3n vss cparasitic c=17.4f
 XB3b n3p vss cparasitic c=17.4f
 
