@@ -126,8 +126,9 @@ bookkeeping error.
      - high
      - The gm bench and the loops bench's cascode cases take every bias from bias_gen and its
        replica at the trimmed code; the headroom figures come from bench copies of the cell's
-       devices. The vc1 regulator's copy density is unchanged (see the closing note of the
-       run in README).
+       devices. Open: the vc1 regulator's copy device still runs below the cells' current
+       density, and at slow and slow_hot, code 26, the vc1-side devices leave triode by about
+       7 mV at the input's peak.
      - gm bench triode_margin_mv and sat_margin_mv at every corner.
    * - R14
      - The servo reads the replica's own offset as part of G V0: dVc spread 63.6 to 110 mV.

@@ -811,3 +811,21 @@ ngspice 45 and the kit's models at the corner named.
   went to vdd while n4 fell from 0.70 to 0.53 V); the step control could not follow the edge.
 - Fix: 5 ns largest step, and where that still stops, once more with 2 ns (benchlib.
   power_up_nodeset); the power-up also ends at 15 us instead of 20 us to keep mc's time.
+
+### Every operating point at slow falls back to the transient operating point
+- Symptom: with the tracking sinks, each .op of the whole filter at slow (ss, 1.08 V, -20 C)
+  logs failed dynamic gmin, true gmin and source stepping, then a transient operating point of
+  about 60-85 s (fc deck of the testmode bench at slow, scratch copies); the cmfb bench took
+  19 min at slow and the testmode bench's static runs about 25 min.
+- Tried: itl1=300 and 1000, gmin=1e-11, rshunt=1e12, gminsteps=srcsteps=100, and a .nodeset of
+  the six bias lines from the converged solution: none let a stepping method finish (the
+  stepped runs that failed named xdut.vcm).
+- Not mended yet: the testmode rows at slow stay in signoff/pending.
+
+### Test-mode capacitance of n1 after the phase-lead MIMs (tt)
+- Symptom: n1's capacitance in test mode 1.46 % above normal mode, then 1.6 % with the dummy
+  gates cut from 3.6 to 1 um (testmode bench at tt).
+- Cause: the dummy MIM that stands in for G_s's phase-lead MIMs was the same size as they are,
+  while a lead MIM reaches X (not ground) and neg_gm's own rise adds to it.
+- Fix: dummy MIM 104 fF against the lead MIMs' 140 fF.
+
