@@ -1,21 +1,6 @@
-* bias_gen: the filter's bias generator. First cut (issue 2).
+* bias_gen: reference current, bias lines, the vc1 and vx references and the replica servo
+* that sets vc2 - vc1 so that the replica's G = k(code)/R; vcm = 0.225 vdd, vx = vc1 - 0.0667 vdd.
 *
-* Ports
-*   trim4..trim0  static trim code on pins (0 / vdd logic, trim4 = MSB); code 16 = untrimmed
-*   vc1 vc2    the transconductors' source rails (regulated DC, MIM-decoupled); vc2 - vc1 = dVc
-*              is set by the servo so that the replica's G = k(code)/R
-*   vcm        common-mode reference, 0.225 x vdd (0.243 / 0.270 / 0.297 V at 1.08 / 1.2 / 1.32 V),
-*              gates only
-*   vx         drain reference of the cells: vc1 - Vsd1, Vsd1 = 0.0667 x vdd (80 mV at 1.2 V), gates only
-*   vbn        gate of the NMOS diode W/L = 1/1 um carrying 1 uA
-*   vbo        gate (and top drain) of the self-cascode NMOS diode, bottom 0.4/2 um, top 4/0.5 um,
-*              carrying 1 uA
-*   vbp        gate of the PMOS diode W/L = 2/1 um carrying 1 uA (from vdd)
-*   rin_p rin_n   to the replica transconductor's inputs: vcm +- V0/2, V0 = 0.0833 x vdd (100 mV
-*              at 1.2 V), the code-16 taps of the trim string (gates only)
-*   rout_p rout_n from the replica's outputs: the rppd load R (20 kohm) between them and the servo
-*              amplifier's gates
-*   vdd vss    supply
 * The replica is a transconductor instance beside this cell (top/solway_filter.spice), with its
 * cmo and cmi tied together, on the same vc1, vc2, vcm, vx and bias lines as the filter's cells.
 *
