@@ -829,3 +829,12 @@ ngspice 45 and the kit's models at the corner named.
   while a lead MIM reaches X (not ground) and neg_gm's own rise adds to it.
 - Fix: dummy MIM 104 fF against the lead MIMs' 140 fF.
 
+
+### Alternating common-mode mode under 50 deg at two crossings
+- Symptom: `make crossings` (gm, startup, loops, cmfb, trim): cmfb_pm 49.4 deg at fast with
+  1.08 V and 43.5 deg at ff with wcs passives (code 25), both the joint alternating-sign mode;
+  50.9 deg at the fast corner in CI.
+- Cause: the mode crosses over at 5-6 MHz, where the replica path's lag behind the cell's own
+  common-mode path leaves a high-pass common-mode transfer from each node to the next; it is
+  largest with fast devices and a high trim code.
+- Not mended yet: listed in signoff/pending (cmfb_crossings).
