@@ -28,7 +28,8 @@ XNDBn dn selb bn vss sg13_lv_nmos w=2u l=0.13u
 XPDBn dn sel bn vdd sg13_lv_pmos w=1u l=0.13u
 
 * dummy gate load: PMOS gates in strong inversion (channel and body at vdd), L as
-* the transconductor's input devices
+* the transconductor's input devices; W and the MIM below set so that n1's capacitance in test
+* mode stays within 1 % of normal mode
 XDp1 vdd dp vdd vdd sg13_lv_pmos w=1u l=0.5u
 XDp2 vdd dp vdd vdd sg13_lv_pmos w=1u l=0.5u
 XDn1 vdd dn vdd vdd sg13_lv_pmos w=1u l=0.5u

@@ -24,7 +24,8 @@ XD d d vss vss sg13_lv_nmos w=5u l=1u
 XSa x1 d vss vss sg13_lv_nmos w=4.5u l=1u
 XSb x2 d vss vss sg13_lv_nmos w=4.5u l=1u
 * output sinks: most of what the cascode passes, so the output's common-mode current stays
-* near zero at any input level
+* near zero at any input level; self-cascoded (a wide short top on a 3/1 bottom) for a lower
+* output conductance within the 0.24 V the outputs leave
 XOa1 so3 d vss vss sg13_lv_nmos w=3u l=1u
 XOa2 outp d so3 vss sg13_lv_nmos w=16u l=0.5u ng=2
 XOb1 so4 d vss vss sg13_lv_nmos w=3u l=1u
@@ -34,7 +35,8 @@ XOb2 outn d so4 vss sg13_lv_nmos w=16u l=0.5u ng=2
 XMLa x1 cml vss vss sg13_lv_nmos w=2u l=2u
 XMLb x2 cml vss vss sg13_lv_nmos w=2u l=2u
 
-* regulated cascodes in their own n-wells tied to X
+* regulated cascodes in their own n-wells tied to X; short and wide for gm at a few uA, which
+* keeps X's pole above the cascode loops' crossover
 XMCa outp g1 x1 x1 sg13_lv_pmos w=8u l=0.3u ng=2
 XMCb outn g2 x2 x2 sg13_lv_pmos w=8u l=0.3u ng=2
 
@@ -89,10 +91,11 @@ XKX cml vbn vss vss sg13_lv_nmos w=1.5u l=1u
 * edge and lifts fc above the n1-n2 resonance; a MIM from each input gate to the X node it
 * drives takes most of the lag back (a MIM from input to output would not: the two cells
 * between a pair of nodes make it a bridge of equal capacitors)
+* 140 fF puts the test oscillation within 2 % of fc (ratio 0.98-0.99)
 XCXa inp x1 cap_cmim w=9.6u l=9.6u
 XCXb inn x2 cap_cmim w=9.6u l=9.6u
 
-* cascode loops' dominant pole
+* cascode loops' dominant pole: 70 fF gives about 64 deg at 42 MHz
 XCC1 g1 vss cap_cmim w=7u l=7u
 XCC2 g2 vss cap_cmim w=7u l=7u
 
