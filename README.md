@@ -47,23 +47,6 @@ common-mode loop: the top ties cmo and cmi of every transconductor driving nk in
 | top/solway_core.spice, top/solway_filter.spice | the ladder with its MIMs, muxes and test path; the whole filter with bias_gen and the replica (a level above the leaf cells, .included by the benches) |
 | rtl/tm_counter.sv | the test-mode counter (R8): osc-clocked, synchronised window, asynchronous clears, saturating, valid always rises |
 
-## Pins
-
-solway_filter (top/solway_filter.spice) and the counter (rtl/tm_counter.sv):
-
-| pin | direction | function and condition |
-|---|---|---|
-| inp, inn | in | differential input through the filter's own G_in; common mode 0.26 V nominal; 300 mVpp differential for the THD row. The passband gain moves 0.13 dB (1.5 %) for an input common mode of 0.21 or 0.31 V and 0.44-0.54 dB at 0.16 or 0.36 V (AC at tt, code 14, scratch copy of the trim bench's deck) |
-| outp, outn | out | differential output from PMOS followers, into 2 pF a side; passband gain -8.05 dB at tt (0.5 to n5, then the buffer) |
-| trim4..trim0 | in | static trim code, trim4 the most significant; k(code) = G(code)/G(16) from 0.70 to 1.30 in geometric steps |
-| tm_en | in | test enable: neg_gm on (from tm_counter, synchronised) |
-| tm_sw | in | test switches: the muxes put vcm on G_in, G_s and G32, closing n1-n2 into a resonator (tm_counter's output) |
-| osc | out | the comparator's square wave of n1 in test mode |
-| vdd, vss | supply | 1.08 to 1.32 V |
-| clk_ref | in (logic) | 8 MHz reference of the counter |
-| rst_n | in (logic) | asynchronous reset, active low |
-| code[11:0], valid | out (logic) | osc cycles in 256 clk_ref cycles (about 32 x fc in MHz), and its valid flag |
-
 ## Results
 
 All figures below are **schematic** (the transconductor's layout is not drawn for this cell yet),
@@ -162,7 +145,7 @@ power bench at tt, the same run (mean over 1-3 us of a transient, normal mode, c
 
 Each transconductor is 11 % over its budget (the replica's quarter cell and the larger
 amplifiers); the total stays inside the plan. neg_gm draws about 29 uA in test mode, over its
-20 uA budget (testmode bench sizing at tt).
+20 uA budget (scratch .op of the cell at tt while it was sized, not this run).
 
 ### Test mode (R6 to R9, R18 to R21)
 
@@ -238,6 +221,23 @@ the alternating common-mode mode has less than 50 deg at two crossings (fast at 
 wcs passives); the transconductor's layout, its configuration and planted fault, the real-number model, the
 logic's bench and flow, and their planted faults are not built yet. doc/design_review.rst gives
 the state of each review finding.
+
+## Pins
+
+solway_filter (top/solway_filter.spice) and the counter (rtl/tm_counter.sv):
+
+| pin | direction | function and condition |
+|---|---|---|
+| inp, inn | in | differential input through the filter's own G_in; common mode 0.26 V nominal; 300 mVpp differential for the THD row. The passband gain moves 0.13 dB (1.5 %) for an input common mode of 0.21 or 0.31 V and 0.44-0.54 dB at 0.16 or 0.36 V (AC at tt, code 14, scratch copy of the trim bench's deck) |
+| outp, outn | out | differential output from PMOS followers, into 2 pF a side; passband gain -8.05 dB at tt (0.5 to n5, then the buffer) |
+| trim4..trim0 | in | static trim code, trim4 the most significant; k(code) = G(code)/G(16) from 0.70 to 1.30 in geometric steps |
+| tm_en | in | test enable: neg_gm on (from tm_counter, synchronised) |
+| tm_sw | in | test switches: the muxes put vcm on G_in, G_s and G32, closing n1-n2 into a resonator (tm_counter's output) |
+| osc | out | the comparator's square wave of n1 in test mode |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk_ref | in (logic) | 8 MHz reference of the counter |
+| rst_n | in (logic) | asynchronous reset, active low |
+| code[11:0], valid | out (logic) | osc cycles in 256 clk_ref cycles (about 32 x fc in MHz), and its valid flag |
 
 ## Using it
 
