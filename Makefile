@@ -3,6 +3,7 @@
 #   make test   what CI runs: build, the measurement scripts' tests, signoff, the pending list
 #   make sim BENCH=gm CORNER=slow     one bench at one corner while designing
 #   make crossings                    the benches at the crossings of the ranges (outside CI)
+#   make layout                       draws the transconductor (build/layout/transconductor.gds)
 SHELL  := /bin/bash
 CONFIG := signoff/solway.toml
 VENV   := build/venv
@@ -27,6 +28,9 @@ $(VENV)/.installed: requirements.txt
 # The test-mode counter as a d_cosim library (target `logic`).
 include mk/logic.mk
 include mk/crossings.mk
+
+# The drawn transconductor (targets `layout`, `layout-plot`).
+include mk/layout.mk
 
 unit: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests

@@ -9,10 +9,10 @@ XM2b x2 inp vc2 vc2 sg13_lv_pmos w=5.4u l=0.5u ng=2
 
 * common-mode replica: the four cell devices at a quarter width, drains joined at y, so
 * its current is a quarter of the cell's common-mode current at any input level
-XR1 y inp vc1 vc2 sg13_lv_pmos w=1.35u l=0.5u
-XR2 y inn vc2 vc2 sg13_lv_pmos w=1.35u l=0.5u
-XR3 y inn vc1 vc2 sg13_lv_pmos w=1.35u l=0.5u
-XR4 y inp vc2 vc2 sg13_lv_pmos w=1.35u l=0.5u
+XR1 y inp vc1 vc2 sg13_lv_pmos w=1.35u l=0.5u ng=2
+XR2 y inn vc2 vc2 sg13_lv_pmos w=1.35u l=0.5u ng=2
+XR3 y inn vc1 vc2 sg13_lv_pmos w=1.35u l=0.5u ng=2
+XR4 y inp vc2 vc2 sg13_lv_pmos w=1.35u l=0.5u ng=2
 * replica cascodes on the cell cascodes' gates at their current density hold y at vx
 XYa d g1 y y sg13_lv_pmos w=5u l=0.3u ng=2
 XYb d g2 y y sg13_lv_pmos w=5u l=0.3u ng=2
@@ -43,43 +43,43 @@ XMCb outn g2 x2 x2 sg13_lv_pmos w=8u l=0.3u ng=2
 * trim sinks of the shared loop: cmi on the top device sets the current, at most 0.6 of the
 * tracking current through the bottom one, so their range scales with the cell
 XMSa1 ss1 d vss vss sg13_lv_nmos w=3u l=1u
-XMSa2 outp cmi ss1 vss sg13_lv_nmos w=12u l=1u
+XMSa2 outp cmi ss1 vss sg13_lv_nmos w=12u l=1u ng=2
 XMSb1 ss2 d vss vss sg13_lv_nmos w=3u l=1u
-XMSb2 outn cmi ss2 vss sg13_lv_nmos w=12u l=1u
+XMSb2 outn cmi ss2 vss sg13_lv_nmos w=12u l=1u ng=2
 
 * cascode amplifier for x1: large pair for offset and noise; mirrors at L = 0.5 um keep their
 * poles well above the loop's crossover
-XMA1a a1a x1 t1 vss sg13_lv_nmos w=8u l=2u
-XMA2a a2a vx t1 vss sg13_lv_nmos w=8u l=2u
+XMA1a a1a x1 t1 vss sg13_lv_nmos w=8u l=2u ng=2
+XMA2a a2a vx t1 vss sg13_lv_nmos w=8u l=2u ng=2
 XMTa t1 vbn vss vss sg13_lv_nmos w=3u l=1u
-XPA1a a1a a1a vdd vdd sg13_lv_pmos w=3u l=0.5u
-XPA2a a2a a2a vdd vdd sg13_lv_pmos w=3u l=0.5u
-XPO1a m1 a1a vdd vdd sg13_lv_pmos w=3u l=0.5u
-XPO2a g1 a2a vdd vdd sg13_lv_pmos w=3u l=0.5u
-XNMa m1 m1 vss vss sg13_lv_nmos w=3u l=0.5u
-XNOa g1 m1 vss vss sg13_lv_nmos w=3u l=0.5u
+XPA1a a1a a1a vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XPA2a a2a a2a vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XPO1a m1 a1a vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XPO2a g1 a2a vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XNMa m1 m1 vss vss sg13_lv_nmos w=3u l=0.5u ng=2
+XNOa g1 m1 vss vss sg13_lv_nmos w=3u l=0.5u ng=2
 
 * cascode amplifier for x2
-XMA1b a1b x2 t2 vss sg13_lv_nmos w=8u l=2u
-XMA2b a2b vx t2 vss sg13_lv_nmos w=8u l=2u
+XMA1b a1b x2 t2 vss sg13_lv_nmos w=8u l=2u ng=2
+XMA2b a2b vx t2 vss sg13_lv_nmos w=8u l=2u ng=2
 XMTb t2 vbn vss vss sg13_lv_nmos w=3u l=1u
-XPA1b a1b a1b vdd vdd sg13_lv_pmos w=3u l=0.5u
-XPA2b a2b a2b vdd vdd sg13_lv_pmos w=3u l=0.5u
-XPO1b m2 a1b vdd vdd sg13_lv_pmos w=3u l=0.5u
-XPO2b g2 a2b vdd vdd sg13_lv_pmos w=3u l=0.5u
-XNMb m2 m2 vss vss sg13_lv_nmos w=3u l=0.5u
-XNOb g2 m2 vss vss sg13_lv_nmos w=3u l=0.5u
+XPA1b a1b a1b vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XPA2b a2b a2b vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XPO1b m2 a1b vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XPO2b g2 a2b vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XNMb m2 m2 vss vss sg13_lv_nmos w=3u l=0.5u ng=2
+XNOb g2 m2 vss vss sg13_lv_nmos w=3u l=0.5u ng=2
 
 * CMFB: two PMOS pairs sense the outputs against vcm; the vcm side splits 1 : 5 between the
 * shared integrator (cmo) and the local diode (cml)
 XKTp tp vbp vdd vdd sg13_lv_pmos w=8u l=1u
-XKSp vss outp tp tp sg13_lv_pmos w=6u l=0.5u
-XKRp1 cmo vcm tp tp sg13_lv_pmos w=1u l=0.5u
-XKRp2 cml vcm tp tp sg13_lv_pmos w=5u l=0.5u
+XKSp vss outp tp tp sg13_lv_pmos w=6u l=0.5u ng=2
+XKRp1 cmo vcm tp tp sg13_lv_pmos w=1u l=0.5u ng=2
+XKRp2 cml vcm tp tp sg13_lv_pmos w=5u l=0.5u ng=2
 XKTn tn vbp vdd vdd sg13_lv_pmos w=8u l=1u
-XKSn vss outn tn tn sg13_lv_pmos w=6u l=0.5u
-XKRn1 cmo vcm tn tn sg13_lv_pmos w=1u l=0.5u
-XKRn2 cml vcm tn tn sg13_lv_pmos w=5u l=0.5u
+XKSn vss outn tn tn sg13_lv_pmos w=6u l=0.5u ng=2
+XKRn1 cmo vcm tn tn sg13_lv_pmos w=1u l=0.5u ng=2
+XKRn2 cml vcm tn tn sg13_lv_pmos w=5u l=0.5u ng=2
 * integrator: the KR1 halves against 0.67 x the vbn reference into 0.4 pF
 XKI cmo vbn vss vss sg13_lv_nmos w=0.67u l=1u
 XCI cmo vss cap_cmim w=16.25u l=16.25u
@@ -103,15 +103,4 @@ XCC2 g2 vss cap_cmim w=7u l=7u
 XCGp outp vss cap_cmim w=16.25u l=16.25u
 XCGn outn vss cap_cmim w=16.25u l=16.25u
 
-* wire loads
-XCW1 x1 vss cparasitic c=3f
-XCW2 x2 vss cparasitic c=3f
-XCW3 outp vss cparasitic c=5f
-XCW4 outn vss cparasitic c=5f
-XCW5 cmo vss cparasitic c=3f
-XCW6 g1 vss cparasitic c=1f
-XCW7 g2 vss cparasitic c=1f
-XCW8 cml vss cparasitic c=1f
-XCW9 d vss cparasitic c=2f
-XCW10 y vss cparasitic c=2f
 .ends transconductor
