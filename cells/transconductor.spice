@@ -80,9 +80,10 @@ XKTn tn vbp vdd vdd sg13_lv_pmos w=8u l=1u
 XKSn vss outn tn tn sg13_lv_pmos w=6u l=0.5u ng=2
 XKRn1 cmo vcm tn tn sg13_lv_pmos w=1u l=0.5u ng=2
 XKRn2 cml vcm tn tn sg13_lv_pmos w=5u l=0.5u ng=2
-* integrator: the KR1 halves against 0.67 x the vbn reference into 0.4 pF
+* integrator: the KR1 halves against 0.67 x the vbn reference into 0.8 pF, slow enough that the
+* alternating common mode of neighbouring nodes crosses over below the replica path's lag
 XKI cmo vbn vss vss sg13_lv_nmos w=0.67u l=1u
-XCI cmo vss cap_cmim w=16.25u l=16.25u
+XCI cmo vss cap_cmim w=23u l=23u
 * local diode, and an offload sink of one vbn reference so the local X sinks stay small
 XKL cml cml vss vss sg13_lv_nmos w=1u l=2u
 XKX cml vbn vss vss sg13_lv_nmos w=1.5u l=1u

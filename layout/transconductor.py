@@ -81,7 +81,7 @@ KX    nmos  1.5   1    1  cml   vbn   vss   vss
 
 # name, w and l (um), top plate, bottom plate
 CAPS = """
-CI    16.25  16.25  cmo   vss
+CI    23     23     cmo   vss
 CGp   16.25  16.25  outp  vss
 CGn   16.25  16.25  outn  vss
 CXa   9.6    9.6    inp   x1
