@@ -1,7 +1,7 @@
 # SOLWAY-LADDER
 #   make        build the logic and run the whole-circuit function bench at typical
 #   make test   what CI runs: build, the measurement scripts' tests, signoff, the pending list
-#   make sim BENCH=gm CORNER=slow     one bench at one corner while designing
+#   make sim BENCH=gm CORNER=slow     one bench at one corner while designing (the extracted cell)
 #   make crossings                    the benches at the crossings of the ranges (outside CI)
 #   make layout                       draws the transconductor (build/layout/transconductor.gds)
 SHELL  := /bin/bash
@@ -15,7 +15,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all test unit signoff pending sim venv logic clean
 
-all: venv logic
+all: venv logic layout
 	@echo "start tt func"
 	@signoff sim $(CONFIG) func --corner tt && echo "end   tt func: done" || { echo "end   tt func: FAILED"; exit 1; }
 
@@ -35,8 +35,11 @@ include mk/layout.mk
 unit: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
-signoff: venv logic
-	signoff run $(CONFIG)
+# The drawn transconductor's own configuration runs as well, even when the filter's fails.
+CELL_CONFIG := signoff/transconductor.toml
+
+signoff: venv logic layout
+	@status=0; signoff run $(CELL_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
@@ -44,7 +47,7 @@ pending:
 
 test: venv logic unit signoff pending
 
-sim: venv logic
+sim: venv logic layout
 	@echo "start $(CORNER) $(BENCH)"
 	@signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) && echo "end   $(CORNER) $(BENCH): done" \
 	  || { echo "end   $(CORNER) $(BENCH): FAILED"; exit 1; }

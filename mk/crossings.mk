@@ -17,7 +17,7 @@ CROSSINGS       := fast_1v08 ss_bcs ff_wcs tt_cold tt_hot
 CROSS_LOGS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),$(CROSS_DIR)/$(c)/$(b).log))
 
 .PHONY: crossings
-crossings: venv logic
+crossings: venv logic layout
 	@rm -rf $(CROSS_DIR)
 	@$(MAKE) --no-print-directory -k -j $(or $(JOBS),6) $(CROSS_LOGS); \
 	python3 scripts/crossings_summary.py $(CROSS_DIR) $(CROSSINGS) -- $(CROSS_BENCHES)
