@@ -838,3 +838,43 @@ ngspice 45 and the kit's models at the corner named.
   common-mode path leaves a high-pass common-mode transfer from each node to the next; it is
   largest with fast devices and a high trim code.
 - Not mended yet: listed in signoff/pending (cmfb_crossings).
+
+## Transconductor layout
+
+### One-via stacks under Metal4's least area
+- Symptom: the first drawing (layout/transconductor.py) failed the kit's DRC with six M4.d
+  errors (Metal4 area under 0.144 um2) at the MIM taps and the vss plane's ties
+  (`signoff run signoff/transconductor.toml --only drc`).
+- Cause: the kit's via_stack with one via a layer draws a 0.29 x 0.2 um Metal4 pad between
+  Via3 and Via4.
+- Fix: a 0.4 um square Metal4 pad at every such stack.
+
+### X nodes loaded unequally by the spines on the axis
+- Symptom: an early drawing gave x1 28.5 fF and x2 22.5 fF of wiring in all
+  (`signoff extract signoff/transconductor.toml transconductor`).
+- Cause: the spines of the unpaired nets sat at 0.5 um pitch on alternate sides of the axis,
+  so the innermost pair spine had vss beside it on one side only, and a mirrored pair that
+  could not share a channel slot took slots far apart.
+- Fix: a spine each side for the bias lines and rails, spine pitch 1 um, and such a pair in two
+  neighbouring slots. The tracking cell as drawn: x1 31.7 fF, x2 31.3 fF.
+
+### Phase-lead MIMs have no ground plate
+- Symptom: the script refused the lead MIMs (inp to x1, inn to x2): every MIM's bottom plate was
+  part of one vss plane of Metal5.
+- Fix: a MIM whose bottom is a signal net keeps its own Metal5 plate, cut out of the plane with
+  1 um around it and tapped from its net's spine under the plate. The holes of the plane are
+  merged and closed by 0.3 um, since the first drawing left 0.1 um slivers between a lead MIM's
+  cut-out and a top-plate tap's hole (two M5.a errors).
+
+### Wiring capacitance on the replica path and the local loop
+- Symptom: the extracted cell carries 31 fF on d and 35 fF on cml against the schematic's
+  2 fF and 1 fF estimates (both nets run from the lowest band to the highest: the mirror row
+  to the replica cascodes, and the local X sinks to the CMFB pairs). With it the alternating
+  common-mode mode of the shared loop fell from 50.9 deg (schematic, CI) to 46.3 deg at fast
+  (`signoff sim signoff/solway.toml cmfb --corner fast`, extracted, integrator 0.4 pF).
+- Cause: the mode crosses over at 7.4 MHz, where the replica path's lag behind the cell's own
+  common-mode path leaves a high-pass common-mode transfer from each node to the next; more
+  capacitance on d adds to that lag.
+- Fix: the shared integrator's MIM from 0.4 to 0.8 pF (23 um square, in the same row of MIMs):
+  60.4 deg at fast with a crossover of 4.9 MHz (same command). The step response rings 80 %
+  (52 % before) and settles in 297 ns (170 ns before).
