@@ -89,6 +89,34 @@ def filter_deck(header, netlist, body, title="solway_filter bench", nodeset=""):
     return f"* {title}\n{header}\n.include {netlist}\n{includes}\n{nodeset}{body}\n.end\n"
 
 
+PLACEHOLDER = re.compile(r"@([a-z][a-z0-9_]*)@")
+
+
+def template(path):
+    """(title, body) of a deck template: the title line without its '*', and the lines between
+    it and .end, whose @key@ fields fill() replaces."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the deck template: {error}") from None
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not lines or not lines[0].startswith("*") or not ends:
+        raise BenchError(f"{path}: not a deck (a title line first, .end last)")
+    return lines[0].lstrip("* ").strip(), "\n" + "\n".join(lines[1:ends[-1]]) + "\n"
+
+
+def fill(text, **values):
+    """text with each @key@ replaced by str(values[key]); a field without a value, or a value
+    that no field takes, fails."""
+    fields = set(PLACEHOLDER.findall(text))
+    missing = fields - set(values)
+    unused = set(values) - fields
+    if missing or unused:
+        raise BenchError(f"template fields without a value: {sorted(missing)}; values without a field: {sorted(unused)}")
+    return PLACEHOLDER.sub(lambda match: str(values[match[1]]), text)
+
+
 # The whole filter as the benches drive it (benches/harness.inc, shared with the plain decks):
 # supply from {vdd}, inputs through 100 ohm a side from the bench's nodes sigp and sign, each
 # output into the ADC's 2 pF; test mode off unless a bench says otherwise.

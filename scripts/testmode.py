@@ -12,7 +12,6 @@ and a live one starts later than from its own noise.
 
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -42,7 +41,7 @@ SPREAD = 0.10        # ... within +-10% of it there
 OP_CM_TOL = 0.1      # n1's common mode within 0.1 V of vcm at each AC run's operating point
 OP_DIFF_TOL = 5e-3   # ... and its differential voltage within 5 mV of zero
 N1 = "xdut.xcore.n1"
-PLACEHOLDER = re.compile(r"@([a-z][a-z0-9_]*)@")
+PLACEHOLDER = benchlib.PLACEHOLDER
 
 
 def logic_library():
@@ -57,29 +56,11 @@ def logic_library():
 
 
 def template(name):
-    """(title, body) of benches/testmode_NAME.sp.in: the title line without its '*', and the
-    lines between it and .end, whose @key@ fields fill() replaces."""
-    path = os.path.join(BENCHES, f"testmode_{name}.sp.in")
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read the deck template: {error}") from None
-    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".end"]
-    if not lines or not lines[0].startswith("*") or not ends:
-        raise BenchError(f"{path}: not a deck (a title line first, .end last)")
-    return lines[0].lstrip("* ").strip(), "\n" + "\n".join(lines[1:ends[-1]]) + "\n"
+    """(title, body) of benches/testmode_NAME.sp.in (benchlib.template)."""
+    return benchlib.template(os.path.join(BENCHES, f"testmode_{name}.sp.in"))
 
 
-def fill(text, **values):
-    """text with each @key@ replaced by str(values[key]); a field without a value, or a value
-    that no field takes, fails."""
-    fields = set(PLACEHOLDER.findall(text))
-    missing = fields - set(values)
-    unused = set(values) - fields
-    if missing or unused:
-        raise BenchError(f"template fields without a value: {sorted(missing)}; values without a field: {sorted(unused)}")
-    return PLACEHOLDER.sub(lambda match: str(values[match[1]]), text)
+fill = benchlib.fill
 
 
 def deck(bench, name, nodeset="", **values):
