@@ -47,7 +47,7 @@ vts tm_sw 0 0
 """
 
 
-def on_cmi(element, model, index):
+def on_cmi(element, model, index, nodes):
     """Side B of a cmk break: the cmi pin (index 5) of each transconductor."""
     return model == "transconductor" and index == 5
 

@@ -61,8 +61,10 @@ API
       load   the pins that move to side B: a list of (element name, node index) with the index
              counted from 0 over the element's nodes (for X instances, the pins before the
              subcircuit name; R C L V I D B: 2 nodes, E G: 4, F H: 2, M: 4, Q: 3), or a
-             callable pred(element, model, index) -> bool (model: the subcircuit name of an X
-             instance, else ""). Each listed pin must be on the net; both sides must keep a pin.
+             callable pred(element, model, index, nodes) -> bool (model: the subcircuit name of
+             an X instance, else ""; nodes: the element's nets, in order), which can pick the
+             pins by the nets of their devices where the device names are not known (an
+             extracted cell). Each listed pin must be on the net; both sides must keep a pin.
   Mode(name, weights)                  weights: {break name: +1 or -1}
   probe_deck(deck, breaks, base_dir)   the deck text with probed subcircuit copies and the
                                        probes added (no analysis); base_dir resolves .include
@@ -291,11 +293,12 @@ def _split_net(lines, net, load, brk, ports, where):
         tokens = _tokens(line)
         positions, model = _element_nodes(tokens)
         name = tokens[0].lower()
+        nodes = [tokens[pos].lower() for pos in positions]
         changed = False
         for index, pos in enumerate(positions):
-            if tokens[pos].lower() != net:
+            if nodes[index] != net:
                 continue
-            on_b = load(name, model, index) if callable(load) else (name, index) in listed
+            on_b = load(name, model, index, nodes) if callable(load) else (name, index) in listed
             if on_b:
                 found.add((name, index))
                 tokens[pos] = b_end

@@ -11,6 +11,9 @@ Each cell also has a local common-mode loop (its CMFB amplifier's cml half into 
 own); the local loops of the node's two cells are judged together (a joint break of both cml
 nets at the X sinks' gates): alone, one of them sees the other as a load and |T| < 1.
 
+Side B is picked by the nets of the devices, not by their names, so that every finger of an
+extracted cell moves; the gate width moved must equal the schematic's (check_side_b).
+
 The circuit is that of benches/gm.sp (the DUT xdut loaded as node 5 of the filter, every bias
 from bias_gen and its replica), at the trim code that scripts/gm.py's search picks, so both
 benches see one loading and one bias.
@@ -29,20 +32,68 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
+import copies  # noqa: E402
 import gm  # noqa: E402
 import loopgain  # noqa: E402
+import netlist  # noqa: E402
 from loopgain import Break, LoopError, Mode  # noqa: E402
 
+
+def gates(polarity, channels):
+    """A Break load: the gate pins of the MOS devices of a polarity ("n", "p") whose channel
+    joins one of the pairs of nets in channels, drain and source in either order. It picks
+    every finger of an extracted cell, whose devices have no schematic names."""
+    wanted = {frozenset(pair) for pair in channels}
+
+    def pick(element, model, index, nodes):
+        match = netlist.MOS.match(model)
+        return bool(match) and match[2].lower() == polarity and index == 1 and len(nodes) == 4 \
+            and frozenset((nodes[0], nodes[2])) in wanted
+
+    return pick
+
+
+# side B: the cascodes' gates (XMCa and XYa on g1), and the local X sinks' gates on cml (XMLa,
+# XMLb), never the diode XKL
+CASCODES_X1 = gates("p", [("outp", "x1"), ("d", "y")])
+CASCODES_X2 = gates("p", [("outn", "x2"), ("d", "y")])
+LOCAL_SINKS = gates("n", [("x1", "vss"), ("x2", "vss")])
 BREAKS = [
-    Break("cascode_x1", "xdut", "g1", [("xmca", 1), ("xya", 1)]),
-    Break("cascode_x2", "xdut", "g2", [("xmcb", 1), ("xyb", 1)]),
-    Break("cml_dut", "xdut", "cml", [("xmla", 1), ("xmlb", 1)]),
-    Break("cml_xl", "xl", "cml", [("xmla", 1), ("xmlb", 1)]),
+    Break("cascode_x1", "xdut", "g1", CASCODES_X1),
+    Break("cascode_x2", "xdut", "g2", CASCODES_X2),
+    Break("cml_dut", "xdut", "cml", LOCAL_SINKS),
+    Break("cml_xl", "xl", "cml", LOCAL_SINKS),
 ]
 # The local common-mode loops of the two cells on the node act in parallel (each alone sees the
 # other's as a load, |T| < 1): they are judged together, both broken at the X sinks' gates.
 MODES = [Mode("cm_local", {"cml_dut": 1, "cml_xl": 1})]
 JUDGED = ["cascode_x1", "cascode_x2", "cm_local"]
+
+
+def side_b_width(cell, net, pick):
+    """Total gate width that pick moves to side B on net in cell (a netlist.Subckt)."""
+    total = 0.0
+    for device in cell.elements:
+        if device.is_mos and device.nodes[1] == net and pick(device.name, device.model, 1, device.nodes):
+            total += device.size("w")
+    return total
+
+
+def check_side_b(netlist_path, schematic=copies.CELL):
+    """Each break must move the schematic's gate width to side B in the simulated cell too (all
+    the fingers of an extracted device); else LoopError."""
+    try:
+        simulated = netlist.read(netlist_path)[0].get("transconductor")
+        reference = netlist.read(schematic)[0].get("transconductor")
+    except netlist.NetlistError as error:
+        raise LoopError(f"netlist: {error}") from None
+    if simulated is None or reference is None:
+        raise LoopError("no subcircuit transconductor in the netlist or the schematic")
+    for brk in BREAKS[:3]:
+        want, got = side_b_width(reference, brk.net, brk.load), side_b_width(simulated, brk.net, brk.load)
+        if want <= 0 or abs(got - want) > 0.01 * want:
+            raise LoopError(f"break {brk.name}: side B holds {got * 1e6:.3g} um of gate in the simulated cell, "
+                            f"{want * 1e6:.3g} um in the schematic")
 
 
 def silenced(circuit):
@@ -57,6 +108,7 @@ def silenced(circuit):
 def cases(header_path, netlist_path, workdir):
     with open(header_path) as stream:
         header = stream.read()
+    check_side_b(netlist_path)
     try:
         circuit, _ = gm.read_deck()
         code, at_code, _ = gm.trimmed(workdir, header, netlist_path, circuit)

@@ -212,7 +212,7 @@ def test_two_pole_equal_loading_needs_both_injections(tmp_path):
 
 def test_current_driven_break(tmp_path):
     ngspice_present()
-    brk = Break("n", "xn", "n", lambda element, model, index: element in ("rl", "cl") or (element, index) == ("g1", 2))
+    brk = Break("n", "xn", "n", lambda element, model, index, nodes: element in ("rl", "cl") or (element, index) == ("g1", 2))
     res = loopgain.analyse(case("loop_norton.sp"), [brk], str(tmp_path), fstart=10, fstop=1e9, points=50)
     pm0, fc0 = expected(norton)
     r = res["n"]
@@ -253,7 +253,7 @@ def test_bad_break_specs(tmp_path):
     with pytest.raises(LoopError, match="port"):
         loopgain.probe_deck(deck, [Break("n", "xtop.xin", "gnd", [("rl", 1)])], CASES)
     with pytest.raises(LoopError, match="side A"):
-        loopgain.probe_deck(deck, [Break("n", "xtop.xin", "n", lambda e, m, i: True)], CASES)
+        loopgain.probe_deck(deck, [Break("n", "xtop.xin", "n", lambda e, m, i, n: True)], CASES)
     with pytest.raises(LoopError, match="unique"):
         loopgain.probe_deck(deck, [Break("n", "xtop.xin", "n", [("rl", 0)])] * 2, CASES)
     with pytest.raises(LoopError, match="control"):
