@@ -9,6 +9,8 @@ controlled source, and the copy's operating point is read from its own instance.
 import os
 import re
 
+import netlist
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = os.path.join(ROOT, "cells", "transconductor.spice")
 
@@ -91,3 +93,21 @@ def copy_lines(tag, device, cell, levels):
 def quantity(tag, model, what):
     """The operating-point quantity of copy xcp_TAG (vds, vgs, vth, vdss, ids, ...)."""
     return f"@n.xcp_{tag}.n{model}[{what}]"
+
+
+def require_nets(netlist_path, cell, names, subckt="transconductor"):
+    """Every net that the copies of names follow must be a net of subckt as simulated: in an
+    extraction, a net left without its label would be a new, floating node of the copy's
+    follower, read silently as 0 V."""
+    try:
+        simulated = netlist.read(netlist_path)[0].get(subckt)
+    except netlist.NetlistError as error:
+        raise CopyError(f"{netlist_path}: {error}") from None
+    if simulated is None:
+        raise CopyError(f"{netlist_path} holds no subcircuit {subckt}")
+    nets = set(simulated.ports)
+    for item in simulated.elements:
+        nets.update(item.nodes)
+    missing = sorted({net for name in names for net in cell[name][1:5] if net not in nets})
+    if missing:
+        raise CopyError(f"nets {', '.join(missing)} of the schematic's {subckt} are not in {netlist_path}")

@@ -142,12 +142,13 @@ def trimmed(folder, header, netlist, circuit_text):
 
 def body():
     bench = benchlib.Signoff()
+    cell = copies.devices(CELL)
+    copies.require_nets(bench.netlist, cell, TRIODE + SATURATED)
     circuit_text, control = read_deck()
     code, at_code, tried = trimmed(bench.dir, bench.header, bench.netlist, circuit_text)
     print("searched codes: " + ", ".join(f"{c}: {g:.3f} uS" for c, g in sorted(tried.items())))
     print(f"trim_code = {code}")
     log = benchlib.run(bench.dir, "gm", deck(bench, at_code, control, "gm bench"))
-    cell = copies.devices(CELL)
     levels = dut_levels(circuit_text)
     body_text = at_code + "\n" + "\n".join(line for name in TRIODE + SATURATED
                                             for line in copies.copy_lines(name, name, cell, levels))

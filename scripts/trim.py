@@ -95,11 +95,12 @@ def filter_levels():
     return {name: [top, core, copies.Level(name, cell_ports, nets)] for name, nets in cells.items()}
 
 
-def cascode_probes():
+def cascode_probes(netlist_path):
     """(circuit lines, save lines, control lines): copies of every core transconductor's two
     cascodes, and the least current any of them carries over the transient, printed as
     cascode_min_ua."""
     cell = copies.devices()
+    copies.require_nets(netlist_path, cell, ["xmca", "xmcb"])
     circuit, saves, control = [], ["save all"], ["let least = 1"]
     for name, levels in sorted(filter_levels().items()):
         for device in ("xmca", "xmcb"):
@@ -148,13 +149,13 @@ def search(bench):
 
 def body():
     bench = benchlib.Signoff()
+    probes, saves, least = cascode_probes(bench.netlist)
     code, tried = search(bench)
     freq, gain = ac(bench, bench.header, code, "corner_ac")
     fc = measure.cutoff(freq, gain)
     atten = measure.attenuation(freq, gain, 8.6e6)
     raw = cutoff_at(bench, bench.header, MIDDLE, "corner_raw")
     out = os.path.join(bench.dir, "thd.txt")
-    probes, saves, least = cascode_probes()
     deck = benchlib.HARNESS + probes + "\n" + THD_BODY.format(trim=benchlib.trim_sources(code), out=out, saves=saves,
                                                                least=least)
     # from the power-up state where an AC run needed it (its operating point starts the transient)

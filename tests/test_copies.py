@@ -1,6 +1,7 @@
 """Tests of scripts/copies.py: net resolution through the levels, instance parsing, bad input."""
 
 import os
+import re
 import sys
 
 import pytest
@@ -69,3 +70,22 @@ def test_the_transconductor_has_its_cascodes():
     cell = copies.devices()
     assert cell["xmca"][0] == "sg13_lv_pmos" and cell["xmca"][3] == "x1"
     assert cell["xmcb"][3] == "x2"
+
+
+def test_followed_nets_must_be_in_the_simulated_cell(tmp_path):
+    cell = copies.devices()
+    shaped = tmp_path / "shaped.spice"
+    text = open(copies.CELL).read()
+    # the extraction keeps the nets (devices renamed and swapped do not matter)
+    shaped.write_text(text.replace("XMCa outp g1 x1 x1", "X7 x1 g1 outp x1"))
+    copies.require_nets(str(shaped), cell, ["xmca", "xma1a", "xpo2b"])
+    # a net left without its label: a1a is gone
+    unlabelled = tmp_path / "unlabelled.spice"
+    unlabelled.write_text(re.sub(r"\ba1a\b", "a_12_34#", text))
+    with pytest.raises(CopyError, match="a1a"):
+        copies.require_nets(str(unlabelled), cell, ["xmca", "xma1a"])
+    copies.require_nets(str(unlabelled), cell, ["xmca"])
+    with pytest.raises(CopyError):
+        copies.require_nets(str(tmp_path / "missing.spice"), cell, ["xmca"])
+    with pytest.raises(CopyError):
+        copies.require_nets(os.path.join(HERE, "cases", "netlist", "schematic.spice"), cell, ["xmca"])
