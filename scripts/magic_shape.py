@@ -1,6 +1,6 @@
 """A schematic cell rewritten in the shape of Magic's extracted netlist, to try benches on.
 
-Usage: python3 scripts/magic_shape.py [--cut-wide] SCHEMATIC CELL OUT
+Usage: python3 scripts/magic_shape.py [--cut-wide] [--pre-layout] SCHEMATIC CELL OUT
 
 The cell keeps its ports and inner nets. Its devices are renumbered X0, X1, ... in a shuffled
 order, every finger becomes a device of its own, every second device has drain and source
@@ -9,7 +9,9 @@ added on vss, vdd and the first port that is a PMOS bulk other than vdd. Junctio
 perimeters are written out, split from the kit's own values for the whole device, so the
 junctions stay as the schematic has them. The wire loads (cparasitic) become plain C elements
 of the same value. With --cut-wide, a single device wider than 10 um is drawn as fingers of at
-most 3 um too, which the models see as narrower devices.
+most 3 um too, which the models see as narrower devices. Magic writes pre_layout=0, which takes
+the kit's allowance for wiring off each gate's overlap capacitance (about 12 % of a 4/0.3 um
+PMOS's gate capacitance); --pre-layout keeps it, so that the cell simulates as its schematic.
 """
 
 import math
@@ -52,7 +54,7 @@ def fingers(device, cut_wide=False):
     return ng
 
 
-def reshape(cell, cut_wide=False):
+def reshape(cell, cut_wide=False, pre_layout=0):
     """The lines of cell (a netlist.Subckt) in Magic's shape."""
     devices, others, caps = [], [], []
     for item in cell.elements:
@@ -89,7 +91,7 @@ def reshape(cell, cut_wide=False):
             d, s, ad, pd, as_, ps = s, d, as_, ps, ad, pd
         mos_count += 1
         lines.append(f"X{k} {d} {g} {s} {b} {model} ad={si(ad)} pd={si(pd)} as={si(as_)} ps={si(ps)} "
-                     f"w={si(w)} l={si(l)} pre_layout=0")
+                     f"w={si(w)} l={si(l)} pre_layout={pre_layout}")
     for k, (a, b, c) in enumerate(caps):
         lines.append(f"C{k} {a} {b} {si(c)}")
     lines.append(f".ends {cell.name}")
@@ -97,8 +99,9 @@ def reshape(cell, cut_wide=False):
 
 
 def main(argv):
-    cut_wide = "--cut-wide" in argv
-    args = [a for a in argv[1:] if a != "--cut-wide"]
+    flags = ("--cut-wide", "--pre-layout")
+    cut_wide, pre_layout = (flag in argv for flag in flags)
+    args = [a for a in argv[1:] if a not in flags]
     if len(args) != 3:
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
@@ -107,7 +110,7 @@ def main(argv):
         cells, _ = netlist.read(schematic)
         if name.lower() not in cells:
             raise NetlistError(f"no .subckt {name} in {schematic}")
-        lines = reshape(cells[name.lower()], cut_wide)
+        lines = reshape(cells[name.lower()], cut_wide, int(pre_layout))
     except NetlistError as error:
         print(f"magic_shape: {error}", file=sys.stderr)
         return 1

@@ -72,3 +72,8 @@ def test_bad_input_fails(tmp_path):
     assert magic_shape.main(["magic_shape.py", SCHEMATIC, "nocell", out]) == 1
     assert magic_shape.main(["magic_shape.py", SCHEMATIC, "cell"]) == 2
     assert not os.path.exists(out)
+
+
+def test_pre_layout_as_magic_writes_it_unless_asked(tmp_path):
+    assert {d.params["pre_layout"] for d in shaped(tmp_path).elements if d.is_mos} == {"0"}
+    assert {d.params["pre_layout"] for d in shaped(tmp_path, "--pre-layout").elements if d.is_mos} == {"1"}

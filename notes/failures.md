@@ -102,6 +102,37 @@ tc run folder unless a signoff command is given).
 - cmfb: least pm_deg 101.5 / 107.9 / 106.1 / 104.9; step settles in 454 / 888 / 716 / 300 ns.
 - loops (cascodes, local common mode): least 73.1 / 73.5 / 76.1 / 72.5 deg.
 
+### Bench probes by device name do not survive the extracted cell
+- Symptom: the power bench as it was (per-block sums of `[ids]` of the transconductors' vdd
+  devices, by name) on a Magic-shaped copy of the cell (`python3 scripts/magic_shape.py
+  cells/transconductor.spice transconductor ...`, a scratch configuration whose
+  transconductor schematic is that file): row power not measured, ngspice refuses 240 sums
+  such as `icell + @n.xdut.xcore.xg_in.xpa1a.nsg13_lv_pmos[ids]`; loops_cascode's breaks
+  named xmca, xya, xmla, xmlb the same way.
+- Cause: an extraction renumbers the devices and writes each finger as a device of its own.
+- Fix: power.py finds every MOS of each block with drain or source on vdd in the netlist that
+  signoff simulates; the loop breaks pick side B by the devices' nets and check the gate width
+  moved against the schematic; gm and trim check that the nets their copies follow exist.
+
+### Trim sinks wider than a finger may be
+- Symptom: the Magic-shaped cell with XMSa2 and XMSb2 (w = 12 um, ng = 1) drawn as four 3 um
+  fingers (magic_shape.py --cut-wide): power bench at tt, ua_rails 1418.0 against 1430.6 uA
+  (`signoff sim build/w-extract/magic_cut.toml power --corner tt`).
+- Cause: a 12 um single finger and four 3 um fingers are different devices to the model
+  (narrow-width terms), while LVS sums them as equal.
+- Fix: the schematic gives each such device the fingers it is drawn with (w/ng at most 10 um).
+
+### Extracted gates are lighter than the schematic's
+- Symptom: the loops bench at tt on the Magic-shaped cell: cascode loops 64.62 deg at 44.24
+  MHz against 63.68 deg at 42.17 MHz on the schematic, with the wire loads kept as plain
+  capacitors (`signoff sim build/w-extract/magic.toml loops --corner tt`).
+- Cause: Magic writes pre_layout=0, and the kit then takes its wiring allowance off the gate
+  overlap: a 4/0.3 um PMOS finger's cgg falls from 6.84 to 5.98 fF (scratch deck, tt, the
+  same finger with pre_layout=1 gives 6.84 fF again). The
+  extracted wiring capacitance is meant to replace it.
+- Fix: none needed in the benches; compare an extraction with a schematic run knowing this,
+  or shape the copy with --pre-layout to see the benches alone.
+
 ## Transconductor, second pass: sinks that track the cell
 
 Figures: `signoff sim signoff/solway.toml BENCH --corner C` runs, or scratch decks (copies of
@@ -685,6 +716,15 @@ named; "bench bias" means ideal 1 uA currents into the reference diodes and idea
 - Fix: sinks in 1 um fingers and tails in 2 um fingers, as their reference diodes: the net
   current into n1 is -1.0 to +0.3 uA over the corners.
 
+### The comparator's supply current depends on a microvolt at n1 (normal mode)
+- Symptom: power bench at tt, ua_comparator 8.09 uA on the schematic and 12.80 uA on the
+  Magic-shaped transconductor (the same circuit), so mw 2.4907 against 2.4963; the
+  comparator's node o1 sits at 0.0002 V in one run and 1.1998 V in the other.
+- Cause: in normal mode n1p and n1n are equal, so the comparator rests in whichever state the
+  last microvolt of offset gives, and its inverter draws 4.7 uA more in one of them.
+- Not mended: power carries about 6 uW from it; the comparator could be held in one state
+  while test mode is off.
+
 ## Whole filter and its benches
 
 Each: symptom, cause, fix. Figures name the run that showed them; scratch decks were run with
@@ -838,3 +878,12 @@ ngspice 45 and the kit's models at the corner named.
   common-mode path leaves a high-pass common-mode transfer from each node to the next; it is
   largest with fast devices and a high trim code.
 - Not mended yet: listed in signoff/pending (cmfb_crossings).
+
+### Per-block currents of the power bench read half on the Magic-shaped cell
+- Symptom: with the vdd devices found by nets and a sign taken from the written order of drain
+  and source, ua_cells_vdd read 156.6 uA on the Magic-shaped cell against 307.8 uA; with the
+  terminal currents ide and ise, -307.8 uA on the schematic (power bench at tt).
+- Cause: PSP reports ids, ide and ise with drain and source ordered by the bias, never as
+  written (scratch deck at tt: both orders give ids = ide = 45.65 uA, ise = -45.65 uA).
+- Fix: ids of every device with one end on vdd, added without a sign: the end on vdd is
+  always the device's source (PMOS) or drain (NMOS).
