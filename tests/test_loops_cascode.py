@@ -58,9 +58,10 @@ def test_transconductor_side_b(tmp_path, shape):
         found = sides(deck, brk)
         assert sum(b for a, b in found.values()) == side_b
         assert all(a + b == 1 or brk.net == "cml" for a, b in found.values())
-    # the cml side A: the diode (drain and gate), the CMFB pairs' drains, the offload sink, a wire
+    # the cml side A: the diode (drain and gate), the CMFB pairs' drains (two fingers each when
+    # shaped), the offload sink
     cml = sides(deck, loops_cascode.BREAKS[2])
-    assert sum(a for a, b in cml.values()) == 6
+    assert sum(a for a, b in cml.values()) == (5 if shape == "schematic" else 7)
 
 
 def test_side_b_width_against_the_schematic(tmp_path):

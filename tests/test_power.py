@@ -44,8 +44,9 @@ def test_magic_shaped_transconductor(tmp_path):
     assert magic_shape.main(["magic_shape.py", os.path.join(ROOT, "cells", "transconductor.spice"),
                              "transconductor", str(shaped)]) == 0
     saves, lets, counts = power.probes(power.circuit_text(cells(tmp_path, str(shaped))))
-    # the ten devices on vdd again, half written drain first, and not the dummy on vdd
-    assert counts["icell"] == (12, 10)
+    # the ten devices on vdd as eighteen fingers (the mirrors have two), half written drain
+    # first, and not the dummy on vdd
+    assert counts["icell"] == (12, 18)
     names = set(re.findall(r"xdut\.xcore\.xg21\.(x\d+)\.", lets))
     text = shaped.read_text()
     for name in names:
