@@ -10,6 +10,9 @@
    bench copies outside the cell, each a device of cells/transconductor.spice with its terminals
    driven by controlled sources from the DUT's nets: an extracted cell has no device names to
    probe, while its nets keep theirs.
+With --bench-bias (the drawn cell's own configuration, where no other block is simulated) the
+bias lines come from ideal sources at bias_gen's levels for the corner instead, and vc2 is set
+so that G lies within 0.2 % of the same target (measure.search_level on dVc).
 Any failed simulation or measurement exits non-zero (benchlib.main).
 """
 
@@ -29,6 +32,16 @@ MAX_RUNS = 8
 TRIODE = ["xm1a", "xm2a", "xm1b", "xm2b"]
 SATURATED = ["xmca", "xmcb", "xma1a", "xma2a", "xmta", "xpa1a", "xpa2a", "xpo1a", "xpo2a", "xnma", "xnoa",
              "xma1b", "xma2b", "xmtb", "xpa1b", "xpa2b", "xpo1b", "xpo2b", "xnmb", "xnob"]
+
+# bias_gen's levels in this bench at each corner's trimmed code (V; the extracted cell, gm runs
+# of signoff/transconductor.toml with bias_gen); vc2 is searched
+BENCH_BIAS = {
+    "tt": {"vc1": 0.842, "vcm": 0.271, "vx": 0.756, "vbn": 0.313, "vbp": 0.755},
+    "slow": {"vc1": 0.851, "vcm": 0.244, "vx": 0.767, "vbn": 0.377, "vbp": 0.584},
+    "slow_hot": {"vc1": 0.800, "vcm": 0.244, "vx": 0.720, "vbn": 0.314, "vbp": 0.635},
+    "fast": {"vc1": 0.810, "vcm": 0.298, "vx": 0.719, "vbn": 0.246, "vbp": 0.939},
+}
+DVC_START = 0.1
 
 SEARCH = """
 .control
@@ -140,14 +153,63 @@ def trimmed(folder, header, netlist, circuit_text):
     return code, with_code(circuit_text, code), tried
 
 
+def bench_biased(circuit_text, corner):
+    """The circuit with bias_gen, its replica and the trim sources replaced by ideal bias at the
+    corner's levels, vc2 at vc1 + {dvc}."""
+    if corner not in BENCH_BIAS:
+        raise BenchError(f"no bench bias for corner {corner}")
+    kept, dropped = [], 0
+    for line in circuit_text.splitlines():
+        if re.match(r"(?i)^(xbias|xrep|vtrim[0-4])\s", line):
+            dropped += 1
+        else:
+            kept.append(line)
+    if dropped != 7:
+        raise BenchError(f"{DECK}: expected xbias, xrep and five vtrim lines, found {dropped}")
+    levels = BENCH_BIAS[corner]
+    kept += [".param dvc=0.1"] + [f"vb_{net} {net} 0 {levels[net]}" for net in ("vc1", "vcm", "vx", "vbn", "vbp")]
+    kept.append(f"vb_vc2 vc2 0 {{{levels['vc1']} + dvc}}")
+    return "\n".join(kept)
+
+
+def with_dvc(text, dvc):
+    return re.sub(r"(?m)^\.param dvc=\S+$", f".param dvc={dvc:.6f}", text)
+
+
+def leveled(folder, header, netlist, circuit_text):
+    """(dVc, circuit at it, [(dVc, G)]): dVc at which G lies within 0.2 % of 50 uS x C/C_typ."""
+    target, tried = {}, []
+
+    def g_of(dvc):
+        text = with_dvc(circuit_text, dvc)
+        log = benchlib.run(folder, f"search_dvc{len(tried)}",
+                           f"* gm search, dvc {dvc:.6f}\n{header}\n.include {netlist}\n{text}\n{SEARCH}\n.end\n")
+        found = benchlib.values(log)
+        target["us"] = benchlib.need(found, "gm_target_us")
+        tried.append((dvc, benchlib.need(found, "g_us")))
+        return tried[-1][1]
+
+    g_of(DVC_START)
+    try:
+        dvc, _ = measure.search_level(g_of, target["us"], DVC_START)
+    except measure.MeasureError as error:
+        raise BenchError(f"dVc search: {error}") from None
+    return dvc, with_dvc(circuit_text, dvc), tried
+
+
 def body():
     bench = benchlib.Signoff()
     cell = copies.devices(CELL)
     copies.require_nets(bench.netlist, cell, TRIODE + SATURATED)
     circuit_text, control = read_deck()
-    code, at_code, tried = trimmed(bench.dir, bench.header, bench.netlist, circuit_text)
-    print("searched codes: " + ", ".join(f"{c}: {g:.3f} uS" for c, g in sorted(tried.items())))
-    print(f"trim_code = {code}")
+    if "--bench-bias" in sys.argv[1:]:
+        circuit_text = bench_biased(circuit_text, bench.corner)
+        dvc, at_code, tried = leveled(bench.dir, bench.header, bench.netlist, circuit_text)
+        print("searched dVc: " + ", ".join(f"{1000 * d:.2f} mV: {g:.3f} uS" for d, g in tried))
+    else:
+        code, at_code, tried = trimmed(bench.dir, bench.header, bench.netlist, circuit_text)
+        print("searched codes: " + ", ".join(f"{c}: {g:.3f} uS" for c, g in sorted(tried.items())))
+        print(f"trim_code = {code}")
     log = benchlib.run(bench.dir, "gm", deck(bench, at_code, control, "gm bench"))
     levels = dut_levels(circuit_text)
     body_text = at_code + "\n" + "\n".join(line for name in TRIODE + SATURATED

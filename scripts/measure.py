@@ -210,3 +210,33 @@ def search_code(fc, target, middle=16, max_runs=12, codes=32, up_step=1.0177, do
             if code == codes - 1:
                 return code
             code += 1
+
+
+def search_level(g, target, start, max_runs=8, tolerance=2e-3):
+    """The level x (a control voltage) at which g(x), rising with x and about proportional to
+    it, equals target within the relative tolerance: first x = start, then secant steps (the
+    first through the origin). g is called at most max_runs times; a g that does not rise with
+    x, or no level within the tolerance after max_runs calls, raises MeasureError."""
+    seen = []
+
+    def at(x):
+        if len(seen) >= max_runs:
+            raise MeasureError(f"no level within {tolerance:g} of {target:g} after {max_runs} runs: {seen}")
+        value = g(x)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasureError(f"level {x:g} gave no value ({value!r})")
+        seen.append((x, float(value)))
+        return float(value)
+
+    x, value = start, at(start)
+    previous = (0.0, 0.0)
+    while abs(value / target - 1) > tolerance:
+        (x0, g0), (x1, g1) = previous, (x, value)
+        if x1 == x0 or (g1 - g0) / (x1 - x0) <= 0:
+            raise MeasureError(f"the value does not rise with the level: {seen}")
+        previous = (x, value)
+        x = x1 + (target - g1) * (x1 - x0) / (g1 - g0)
+        if x <= 0:
+            raise MeasureError(f"the secant step left the positive levels: {seen}")
+        value = at(x)
+    return x, value

@@ -204,3 +204,21 @@ def test_integrated_rms_known():
     bad[3] = np.nan
     with pytest.raises(MeasureError):
         measure.integrated_rms(f, bad)
+
+
+def test_search_level_finds_a_linear_and_a_bent_level():
+    x, value = measure.search_level(lambda v: 500.0 * v, 50.0, 0.2)
+    assert x == pytest.approx(0.1, rel=1e-9) and value == pytest.approx(50.0)
+    # G = Kp dVc (1 + dVc): a few secant steps
+    x, value = measure.search_level(lambda v: 400.0 * v * (1 + v), 50.0, 0.05)
+    assert 400.0 * x * (1 + x) == pytest.approx(50.0, rel=2e-3)
+    assert x == pytest.approx(0.11237, abs=2e-4)
+
+
+def test_search_level_refuses_a_falling_or_dead_value():
+    with pytest.raises(measure.MeasureError):
+        measure.search_level(lambda v: 50.0 - 100.0 * v, 40.0, 0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.search_level(lambda v: float("nan"), 50.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.search_level(lambda v: 500.0 * v, 50.0, 0.2, max_runs=1)
