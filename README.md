@@ -242,26 +242,31 @@ solway_filter (top/solway_filter.spice) and the counter (rtl/tm_counter.sv):
 ## Using it
 
 Tools (not installed by the project; CI stops with a message if one is missing): ngspice 45
-with XSPICE and d_cosim, Verilator, python3 with venv, make, patch, the IHP SG13G2 kit under
+with XSPICE and d_cosim, Verilator, python3 with venv, make, patch, KLayout, Magic and netgen
+(signoff's DRC, extraction and LVS), the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`, and **`signoff`**, the sign-off command this project needs (read
 `signoff help`). The pinned Python packages of the measurement scripts (requirements.txt)
 are installed into build/venv by `make venv`.
 
     make                          build the counter's d_cosim library and run the whole-circuit
                                   function bench at typical
+    make layout                   draw the transconductor (build/layout/transconductor.gds);
+                                  every bench and sign-off target draws it first
     make test                     what CI runs: the measurement scripts' tests, then
+                                  `signoff run signoff/transconductor.toml` and
                                   `signoff run signoff/solway.toml`, then signoff/pending
-    make sim BENCH=gm CORNER=slow one bench at one corner while designing
+    make sim BENCH=gm CORNER=slow one bench at one corner while designing (extracted cell)
     bash .ci/run                  CI: checks the tools, installs the Python packages, make test,
                                   and prints its own wall time
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending with its reason.
 
-Layout of the repository: cells/ (one leaf block a file), top/ (the levels above), rtl/ (the
+Layout of the repository: cells/ (one leaf block a file), top/ (the levels above), layout/
+(the transconductor's drawing script, its two rule measures and the plot), rtl/ (the
 counter and its one-vector d_cosim wrapper), benches/ (ngspice decks), scripts/ (command
 benches and measurement code), tests/ (their short tests; tests/cases/ holds the inputs
-written for them, tests/faults/ the planted fault), mk/ (the logic build), signoff/ (the
-configuration, the locked limits' copy and the pending list), notes/failures.md (design
+written for them, tests/faults/ the planted faults), mk/ (the logic, layout and crossings
+targets), signoff/ (the two configurations, the locked limits' copies and the pending list), notes/failures.md (design
 failures: symptom, cause, fix), doc/design_review.rst (every review finding, its fix and the
 check that covers it).
