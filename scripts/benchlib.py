@@ -257,26 +257,36 @@ def check_live(found, gain_db, what, tolerance=0.1, least_gain_db=-20.0):
 
 
 def bench_power_up(bench):
-    """The corner's power-up .nodeset lines (power_up_nodeset at code 16), once a bench run."""
+    """The corner's power-up .nodeset lines (power_up_nodeset at code 16), once a bench run.
+    The whole filter's .op starts from them because ngspice's gmin and source stepping do not
+    reach its operating point at slow, and its transient op then takes a minute or more a deck
+    and stops short of the DC solution (notes/failures.md)."""
     if getattr(bench, "power_up", None) is None:
         bench.power_up = power_up_nodeset(bench.dir, bench.header, bench.netlist, 16)
     return bench.power_up
 
 
-def live_run(bench, name, make_deck, judge, plain_first=True):
+def live_run(bench, name, make_deck, judge, plain_first=False):
     """Run make_deck(nodeset) and judge(text) the result (check_live and the like, raising
-    BenchError on a latched or dead operating point). plain_first: first with no .nodeset, and
-    only if that run fails (an .op that ngspice could not find) or its operating point is not
-    the working one, once more from the state that power-up reaches at the corner
-    (bench_power_up); the log says so. Otherwise from the power-up state at once. Returns
-    judge's value."""
-    if plain_first:
-        try:
-            return judge(run(bench.dir, name, make_deck("")))
-        except BenchError as error:   # a failed .op ("timestep too small") or a latched one
-            print(f"{name}: {error}; repeated from the power-up state", file=sys.stderr)
-    text = run(bench.dir, name + "_pu", make_deck(bench_power_up(bench)))
-    return judge(text)
+    BenchError on a latched or dead operating point). First from the state that power-up
+    reaches at the corner (bench_power_up), and only if that run fails or its operating point
+    is not the working one, once more with no .nodeset; the log says so. plain_first: the other
+    order, for decks away from the corner's own header (the trim search at 27 C and 1.2 V,
+    where gmin stepping finds the point) and for runs whose solver refuses .nodeset (KLU).
+    Returns judge's value."""
+    def guided():
+        return judge(run(bench.dir, name + "_pu", make_deck(bench_power_up(bench))))
+
+    def plain():
+        return judge(run(bench.dir, name, make_deck("")))
+
+    first, second = (plain, guided) if plain_first else (guided, plain)
+    try:
+        return first()
+    except BenchError as error:   # a failed .op ("timestep too small") or a latched one
+        again = "from the power-up state" if plain_first else "with no .nodeset"
+        print(f"{name}: {error}; repeated {again}", file=sys.stderr)
+    return second()
 
 
 def main(body):

@@ -23,6 +23,8 @@ and passives, then held), since dVc and the cells' operating points move with th
    when every node's common mode is last more than 0.2 mV from its final value). Before the
    step every node's common mode must lie within 0.1 V of vcm (the operating point that the
    loop analysis shares is the working one), or the bench fails.
+Both start their operating point from the state that power-up reaches at the corner
+(benchlib.bench_power_up).
 """
 
 import os
@@ -57,10 +59,18 @@ MODES = [Mode("same", {f"cm{k}": 1 for k in NODES}),
          Mode("alt", {f"cm{k}": (1 if k % 2 else -1) for k in NODES})]
 
 
+def power_up(bench):
+    """The corner's power-up .nodeset lines without the cmk nets, which the probes rename."""
+    broken = {f"v({CORE}.cm{k})" for k in NODES}
+    lines = [line for line in benchlib.bench_power_up(bench).splitlines()
+             if line.split()[1].split("=")[0] not in broken]
+    return "\n".join(lines) + "\n"
+
+
 def loop_deck(bench, code):
     body = benchlib.HARNESS + STATIC.format(trim=benchlib.trim_sources(code)) + \
         "vip sigp 0 dc {vcm_in}\nvin sign 0 dc {vcm_in}\n"
-    return benchlib.filter_deck(bench.header, bench.netlist, body, "cmfb bench: common-mode loops")
+    return benchlib.filter_deck(bench.header, bench.netlist, body, "cmfb bench: common-mode loops", power_up(bench))
 
 
 STEP_BODY = """
@@ -111,7 +121,8 @@ def step(bench, code):
     out = "cmstep.txt"
     body = benchlib.HARNESS + STATIC.format(trim=benchlib.trim_sources(code)) + \
         STEP_BODY.format(lets=lets, out=out, vecs=" ".join(names + ["vcmref"]))
-    deck = benchlib.filter_deck(bench.header, bench.netlist, body, "cmfb bench: common-mode step")
+    deck = benchlib.filter_deck(bench.header, bench.netlist, body, "cmfb bench: common-mode step",
+                                benchlib.bench_power_up(bench))
     benchlib.run(bench.dir, "cmstep", deck)
     path = os.path.join(bench.dir, out)
     try:

@@ -90,7 +90,7 @@ def deck(bench, name, nodeset="", **values):
 def static_run(bench, run_name, what, name, start=None, at_rest=True, **values):
     """One run whose operating point must pass check_op. It starts from the operating point
     that n1_capacitance kept in mode `start`, where there is one, else as benchlib.live_run
-    does (plain, then from the power-up state). Returns the log."""
+    does (from the power-up state, then plain). Returns the log."""
     def judge(text):
         check_op(text, what, at_rest)
         return text
@@ -104,7 +104,7 @@ def static_run(bench, run_name, what, name, start=None, at_rest=True, **values):
             return judge(benchlib.run(bench.dir, run_name, make(known)))
         except BenchError as error:
             print(f"{run_name}: {error}; repeated as a fresh run", file=sys.stderr)
-    return benchlib.live_run(bench, run_name, make, judge, plain_first=getattr(bench, "power_up", None) is None)
+    return benchlib.live_run(bench, run_name, make, judge)
 
 
 def check_op(text, what, at_rest=True):
@@ -256,7 +256,7 @@ def transient(bench, code, start):
     def make(nodeset):
         return deck(bench, "tran", nodeset, solver="" if nodeset else "klu ", **values)
 
-    text = benchlib.live_run(bench, "tran", make, judge, plain_first=getattr(bench, "power_up", None) is None)
+    text = benchlib.live_run(bench, "tran", make, judge, plain_first=True)
     data = measure.read_columns(out, 8)
     return text, data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 

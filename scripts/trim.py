@@ -12,9 +12,9 @@
    and, as extra figures, code and search_fc_mhz (the cutoff found at 27 C, 1.2 V), and
    cascode_min_ua, the least current that any regulated cascode of the eleven transconductors
    carries over the THD tone (read from bench copies of the cascodes, copies.py).
-All from transistor-level simulation of solway_filter with its 2 pF loads. An AC run whose
-operating point is not the working one (benchlib.check_live) is repeated once from the state
-that power-up reaches at the corner (benchlib.live_run); the THD transient then starts from it.
+All from transistor-level simulation of solway_filter with its 2 pF loads. Every AC run must
+sit at the working operating point (benchlib.check_live); at the corner the AC runs start from
+the state that power-up reaches there (benchlib.live_run), and so does the THD transient.
 """
 
 import os
@@ -114,7 +114,7 @@ def cascode_probes():
 
 def ac(bench, header, code, name):
     """(freq, gain in dB) of the whole filter at a code; the operating point must be the working
-    one (benchlib.live_run: else once more from the power-up state)."""
+    one (benchlib.live_run: at the corner from the power-up state, in the search plain first)."""
     out = os.path.join(bench.dir, f"{name}.txt")
     body = benchlib.HARNESS + AC_BODY.format(trim=benchlib.trim_sources(code), out=out)
 
@@ -126,7 +126,7 @@ def ac(bench, header, code, name):
         benchlib.check_live(benchlib.values(text), measure.gain_at(data[:, 0], data[:, 1], 100e3), f"trim {name}")
         return data[:, 0], data[:, 1]
 
-    return benchlib.live_run(bench, name, make, judge)
+    return benchlib.live_run(bench, name, make, judge, plain_first=header != bench.header)
 
 
 def cutoff_at(bench, header, code, name):

@@ -147,7 +147,27 @@ class FakeBench:
     netlist = "cells.spice"
 
 
-def test_live_run_repeats_from_power_up_only_when_latched(monkeypatch):
+def test_live_run_starts_from_power_up_and_repeats_plain_only_when_latched(monkeypatch):
+    decks = []
+    monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): decks.append((name, deck)) or deck)
+    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args: ".nodeset v(xdut.vcm)=0.27\n")
+
+    def live_when(guided):
+        def judge(text):
+            if (".nodeset" in text) != guided:
+                raise BenchError("latched")
+            return "live"
+        return judge
+
+    assert benchlib.live_run(FakeBench(), "ac", lambda nodeset: nodeset + "deck", live_when(True)) == "live"
+    assert [name for name, _ in decks] == ["ac_pu"]
+    decks.clear()
+    assert benchlib.live_run(FakeBench(), "ac", lambda nodeset: nodeset + "deck", live_when(False)) == "live"
+    assert [name for name, _ in decks] == ["ac_pu", "ac"]
+    assert ".nodeset" not in decks[1][1]
+
+
+def test_live_run_plain_first(monkeypatch):
     decks = []
     monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): decks.append((name, deck)) or deck)
     monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args: ".nodeset v(xdut.vcm)=0.27\n")
@@ -158,15 +178,24 @@ def test_live_run_repeats_from_power_up_only_when_latched(monkeypatch):
         return "live"
 
     bench = FakeBench()
-    assert benchlib.live_run(bench, "ac", lambda nodeset: nodeset + "deck", judge) == "live"
+    assert benchlib.live_run(bench, "ac", lambda nodeset: nodeset + "deck", judge, plain_first=True) == "live"
     assert [name for name, _ in decks] == ["ac", "ac_pu"]
     # a working first run is not repeated
     decks.clear()
-    assert benchlib.live_run(FakeBench(), "ac", lambda nodeset: "deck", lambda text: "plain") == "plain"
+    assert benchlib.live_run(FakeBench(), "ac", lambda nodeset: "deck", lambda text: "plain", plain_first=True) == "plain"
     assert [name for name, _ in decks] == ["ac"]
-    # latched both ways: the failure stands
-    with pytest.raises(BenchError):
-        benchlib.live_run(FakeBench(), "ac", lambda nodeset: "deck", judge)
+
+
+def test_live_run_fails_when_latched_both_ways(monkeypatch):
+    monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): deck)
+    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args: ".nodeset v(xdut.vcm)=0.27\n")
+
+    def judge(text):
+        raise BenchError("latched")
+
+    for plain_first in (False, True):
+        with pytest.raises(BenchError):
+            benchlib.live_run(FakeBench(), "ac", lambda nodeset: nodeset + "deck", judge, plain_first=plain_first)
 
 
 def test_power_up_retries_a_stalled_run_with_a_smaller_step(monkeypatch):

@@ -101,3 +101,9 @@ def test_no_samples_before_the_step_fails():
     vcm = np.full_like(t, 0.27)
     with pytest.raises(cmfb.BenchError):
         cmfb.check_working(t, np.vstack([vcm] * 5), vcm)
+
+
+def test_power_up_leaves_out_the_broken_nets(monkeypatch):
+    lines = ".nodeset v(xdut.xcore.cm1)=0.41\n.nodeset v(xdut.xcore.n1p)=0.24\n.nodeset v(xdut.xcore.cm5)=0.4\n"
+    monkeypatch.setattr(cmfb.benchlib, "bench_power_up", lambda bench: lines)
+    assert cmfb.power_up(object()) == ".nodeset v(xdut.xcore.n1p)=0.24\n"
