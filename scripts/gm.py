@@ -119,10 +119,41 @@ def read_deck(path=DECK):
     return circuit(text)
 
 
+OPERATING_POINT = """
+.control
+set num_threads=1
+set filetype=ascii
+op
+write {raw}
+.endc
+"""
+
+
+def start_nodeset(folder, header, netlist, circuit_text):
+    """.nodeset lines for every plain node of the circuit at code 16, from its own plain .op.
+    At slow ngspice reaches that point only through its transient op, 20-25 s a run, which
+    ends before the bias servo has settled, so every later run starts from here and Newton
+    converges to the DC solution in seconds. The rails must be up (vc2 - vc1 > 20 mV)."""
+    raw = "start_op.raw"
+    benchlib.run(folder, "start_op", f"* gm operating point, code 16\n{header}\n.include {netlist}\n"
+                 f"{with_code(circuit_text, 16)}\n{OPERATING_POINT.format(raw=raw)}\n.end\n")
+    last = benchlib.read_last_point(os.path.join(folder, raw))
+    if "v(vc1)" not in last or "v(vc2)" not in last:
+        raise BenchError("the operating point run gave no vc1 or vc2")
+    if last["v(vc2)"] - last["v(vc1)"] < 0.02:
+        raise BenchError(f"the rails are not up at the operating point (vc1 {last['v(vc1)']:.3f} V, "
+                         f"vc2 {last['v(vc2)']:.3f} V)")
+    lines = [f".nodeset {name}={value:.6g}" for name, value in last.items() if name.startswith("v(") and "#" not in name]
+    return "\n".join(lines) + "\n"
+
+
 def trimmed(folder, header, netlist, circuit_text):
-    """(code, circuit at code, {code: G}): the trim code whose G lies nearest 50 uS x C/C_typ."""
+    """(code, circuit at code, {code: G}): the trim code whose G lies nearest 50 uS x C/C_typ.
+    The circuit at code carries the .nodeset lines of start_nodeset, and so does every search
+    run."""
     target = {}
     tried = {}
+    circuit_text = circuit_text + "\n" + start_nodeset(folder, header, netlist, circuit_text)
 
     def g_of(code):
         if code not in tried:

@@ -54,6 +54,13 @@ def silenced(circuit):
     return circuit
 
 
+def without_broken(circuit):
+    """The circuit without the .nodeset lines of the broken nets, which the probes rename."""
+    broken = {f"v({b.path}.{b.net})" for b in BREAKS}
+    return "\n".join(line for line in circuit.splitlines()
+                     if not (line.startswith(".nodeset") and line.split()[1].split("=")[0] in broken))
+
+
 def cases(header_path, netlist_path, workdir):
     with open(header_path) as stream:
         header = stream.read()
@@ -64,7 +71,7 @@ def cases(header_path, netlist_path, workdir):
         raise LoopError(f"gm bench's trim search: {error}") from None
     print(f"cascode_trim_code = {code}")
     deck = f"* loops_cascode: regulated-cascode loops of xdut\n{header}\n.include {netlist_path}\n" \
-           f"{silenced(at_code)}\n"
+           f"{without_broken(silenced(at_code))}\n"
     results = loopgain.analyse(deck, BREAKS, workdir, label="cascode_loops", fstart=1e3, fstop=3e10, points=40,
                                modes=MODES, strict=False)
     judged = [results[name] for name in JUDGED]

@@ -107,3 +107,23 @@ def test_power_up_leaves_out_the_broken_nets(monkeypatch):
     lines = ".nodeset v(xdut.xcore.cm1)=0.41\n.nodeset v(xdut.xcore.n1p)=0.24\n.nodeset v(xdut.xcore.cm5)=0.4\n"
     monkeypatch.setattr(cmfb.benchlib, "bench_power_up", lambda bench: lines)
     assert cmfb.power_up(object()) == ".nodeset v(xdut.xcore.n1p)=0.24\n"
+
+
+def test_cascode_deck_leaves_out_the_broken_nets():
+    text = "r1 a 0 1k\n.nodeset v(xdut.g1)=0.2\n.nodeset v(xdut.x1)=0.75\n.nodeset v(xl.cml)=0.4\n"
+    assert loops_cascode.without_broken(text) == "r1 a 0 1k\n.nodeset v(xdut.x1)=0.75"
+
+
+def test_gm_start_nodeset_needs_the_rails_up(monkeypatch, tmp_path):
+    circuit, _ = gm.read_deck()
+    monkeypatch.setattr(gm.benchlib, "run", lambda folder, name, deck, may_fail=(): "")
+    point = {"v(vc1)": 0.84, "v(vc2)": 0.95, "v(n.xdut.xm1a.nsg13_lv_pmos#gp)": 0.1, "v(xdut.x1)": 0.75}
+    monkeypatch.setattr(gm.benchlib, "read_last_point", lambda path: point)
+    lines = gm.start_nodeset(str(tmp_path), "* h", "cells.spice", circuit)
+    assert lines == ".nodeset v(vc1)=0.84\n.nodeset v(vc2)=0.95\n.nodeset v(xdut.x1)=0.75\n"
+    point.update({"v(vc1)": 0.84, "v(vc2)": 0.85})
+    with pytest.raises(BenchError, match="rails"):
+        gm.start_nodeset(str(tmp_path), "* h", "cells.spice", circuit)
+    del point["v(vc2)"]
+    with pytest.raises(BenchError, match="vc2"):
+        gm.start_nodeset(str(tmp_path), "* h", "cells.spice", circuit)
