@@ -498,6 +498,28 @@ the cell of 04:14 (4 uA fixed sinks, wider trim sinks, 8/0.3 cascodes, offload s
     0) to 185 mV (fast, code 31). The dVc at slow, code 0 fell from 76.4 mV (cell before 04:14)
     to 61.4 mV for the same Vd/V0: the replica's output cascode no longer starves (item 18).
 
+20. **The rail hold-off blocks gmin stepping at slow.** Symptom: bias_gen with its replica
+    alone (the signal path left out, scratch .op at slow, code 16 in build/w-slowop/scratch)
+    fails gmin and source stepping as the whole filter does, and every search deck of the gm
+    bench at slow needs two transient operating points (about 50 s a deck, signoff sim gm
+    --corner slow, build/w-slowop/gm-slow-main). Cause: along the homotopy the loaded vbo line
+    trips the hold-off comparator (rdn), and the rails switch between held and released
+    within one step (4 to 5 Mohm a node). With rel tied to vdd by an ideal source (scratch
+    only) gmin stepping converged in 2 s, and with vc1 or vc2 from an ideal source it did too.
+    Not mended: the hold-off keeps the rails off until the bias lines are up (item 3), and the
+    signal path fails the homotopy by itself (whole-filter entry on the slow operating point).
+
+21. **vc1 below its reference at slow in the whole filter.** Symptom: at slow, code 16 vc1 is
+    0.824 V against a1 = 0.854 V (scratch .op of the whole filter, Newton from the power-up
+    state), while the gm bench's lighter circuit holds vc1 at 0.8506 V (signoff sim gm --corner
+    slow, build/w-slowop/gm-slow-main). Cause: the OTA's output pg1 sits at 0.444 V, 28 mV above
+    its tail node t1 (0.416 V), so XM1B is in triode and pg1 can go no lower. At a Vsg of
+    0.64 V the 40/0.13 pass device cannot carry the twelve cells' current (1.45 mA from the
+    supply) with vc1 at a1. The filter's vc1 devices therefore run with about 27 mV less
+    overdrive than the gm bench measures its triode margin at. Not mended: raising vc1 moves
+    the working point at slow. A wider pass device, or an OTA whose output reaches closer to
+    vss, would let the regulator hold vc1 there. Checked at slow, code 16 only.
+
 ## Test path: neg_gm, comparator, mux, counter, testmode bench
 
 Each: symptom, cause, fix. Scratch decks ran in ngspice 45 with the kit's models at the corner
@@ -820,7 +842,38 @@ ngspice 45 and the kit's models at the corner named.
 - Tried: itl1=300 and 1000, gmin=1e-11, rshunt=1e12, gminsteps=srcsteps=100, and a .nodeset of
   the six bias lines from the converged solution: none let a stepping method finish (the
   stepped runs that failed named xdut.vcm).
-- Not mended yet: the testmode rows at slow stay in signoff/pending.
+- Cause: ngspice's gmin stepping is a homotopy that loads every node with a conductance to
+  ground and lowers it step by step, and the whole filter has no continuous path along it at
+  slow. Scratch runs of the same steps done by hand (.op with rshunt = 1e4 to 1e12 ohm, each
+  started by .nodeset from the one before; decks in build/w-slowop/scratch, the trim bench's
+  slow header and cells, code 16) found two folds. The signal path alone, with its bias lines
+  from ideal sources, sits in the latched alternating state at 1 Mohm a node (n1, n3, n5 at
+  0.70-0.73 V, n2 and n4 at 0 V), and that branch ends between 1 and 3 Mohm. bias_gen and its
+  replica alone switch from released rails (vc1 0.680 V) to held ones (vc1, vc2 and a1 at 0 V)
+  between 4 and 5 Mohm, because the loaded vbo line trips the rail hold-off (bias_gen item 20).
+  Source stepping fails near zero supply, where the solver reports a singular matrix at the
+  trim string's rppd nodes. Newton alone converges in 3 s from a .nodeset of the solution, and
+  the DC solution is the same from the transient op's end state and from the power-up state.
+- Fix: the benches start the corner's .op from the state that power-up reaches there
+  (benchlib.bench_power_up, one 15 us power-up a bench run, 62 s at slow), and repeat it plain
+  only where that is not the working one (benchlib.live_run; cmfb's loop and step decks too).
+  The trim search at 27 C and 1.2 V and the test-mode transient (KLU refuses .nodeset) stay
+  plain first. With the same .nodeset lines the plain .op's working point is kept to 0.000 mV
+  at tt (scratch op, code 16). At slow each corner .op now takes about 3 s. The circuits are
+  unchanged, because the latched branch belongs to the transconductor's common-mode coupling.
+
+### The transient operating point at slow stopped short of the DC solution
+- Symptom: with the operating point from the power-up state the trim bench at slow gave
+  fc_trimmed 4.3007 MHz and atten_8m6 29.03 dB (signoff sim trim --corner slow, build/w-slowop/
+  trim-slow) against 4.1792 MHz and 30.23 dB from the transient op (build/w-slowop/
+  trim-slow-main), both at code 26.
+- Cause: ngspice's transient op runs 10 us, and at slow the bias servo has not settled by
+  then. At code 26 its end state had vc2 3.2 mV below the DC solution (pg2 3.6 mV and rep_cm
+  2.8 mV off), so dVc and G were about 3 % low (scratch .op at code 26, transient op against
+  Newton from the power-up state). The AC runs linearised that state.
+- Fix: none needed beyond the entry above. Every figure at slow that came from an AC run after
+  a transient op (fc, atten_8m6, cmfb margins, test-mode statics) carried this error, and mc was
+  not affected because it always started from its power-up state.
 
 ### Test-mode capacitance of n1 after the phase-lead MIMs (tt)
 - Symptom: n1's capacitance in test mode 1.46 % above normal mode, then 1.6 % with the dummy
