@@ -112,7 +112,8 @@ HARNESS = harness()
 
 # Power-up of the whole filter as the startup bench drives it (supply 0 to vdd in 2 us through
 # 1 ohm, the input common mode ramping with it through 100 ohm a side, 2 pF loads, trim pins
-# through 1 kohm from the supply, test pins low): the state the circuit reaches from power-up.
+# through 1 kohm from the supply, tm_en low, tm_sw low or through 1 kohm from the supply): the
+# state the circuit reaches from power-up.
 POWER_UP = """
 vramp vsrc 0 pwl(0 0 2u {{vdd}})
 rsrc vsrc vdd 1
@@ -124,7 +125,7 @@ xcloadp outp 0 cap_cmim w=36.4u l=36.4u
 xcloadn outn 0 cap_cmim w=36.4u l=36.4u
 {trim}
 vtm tm_en 0 0
-vts tm_sw 0 0
+{test_switches}
 .control
 set num_threads=1
 set filetype=ascii
@@ -191,19 +192,21 @@ def nodeset_lines(last, vcm_tolerance=0.1):
     return "\n".join(lines) + "\n"
 
 
-def power_up_nodeset(folder, header, netlist, code, name="power_up"):
+def power_up_nodeset(folder, header, netlist, code, name="power_up", test=False):
     """.nodeset lines from the end of a power-up transient (uic) of the whole filter at a trim
     code: where the filter has more than one DC solution (latched common-mode states were seen
     at slow with mismatch: n1, n3, n5 high and n2, n4 at 0 V), an .op guided by these finds
-    the one that power-up reaches."""
+    the one that power-up reaches.
+    test: the test switches closed (tm_sw through 1 kohm from the ramping supply), neg_gm off."""
     raw = f"{name}.raw"
     if not 0 <= code <= 31:
         raise BenchError(f"trim code {code} outside 0..31")
     # trim pins through 1 kohm from the ramping supply or ground, as in the startup bench
     pins = "\n".join(f"rt{bit} trim{bit} {'vdd' if (code >> bit) & 1 else '0'} 1k" for bit in range(5))
+    switches = "rts tm_sw vdd 1k" if test else "vts tm_sw 0 0"
     for k, tmax in enumerate(POWER_UP_TMAX):
         body = POWER_UP.format(trim=pins, t_end=f"{POWER_UP_END:.6g}", t_save=f"{POWER_UP_END - 0.1e-6:.6g}",
-                               tmax=f"{tmax:.6g}", raw=raw)
+                               tmax=f"{tmax:.6g}", raw=raw, test_switches=switches)
         try:
             run(folder, name, filter_deck(header, netlist, body, f"power-up, code {code}"))
             break
@@ -256,14 +259,17 @@ def check_live(found, gain_db, what, tolerance=0.1, least_gain_db=-20.0):
                          f"gain {gain_db:.1f} dB)")
 
 
-def bench_power_up(bench):
-    """The corner's power-up .nodeset lines (power_up_nodeset at code 16), once a bench run.
+def bench_power_up(bench, test=False):
+    """The corner's power-up .nodeset lines (power_up_nodeset at code 16), once a bench run, in
+    normal mode or with the test switches closed (test).
     The whole filter's .op starts from them because ngspice's gmin and source stepping do not
     reach its operating point at slow, and its transient op then takes a minute or more a deck
     and stops short of the DC solution (notes/failures.md)."""
-    if getattr(bench, "power_up", None) is None:
-        bench.power_up = power_up_nodeset(bench.dir, bench.header, bench.netlist, 16)
-    return bench.power_up
+    attribute = "test_power_up" if test else "power_up"
+    if getattr(bench, attribute, None) is None:
+        setattr(bench, attribute, power_up_nodeset(bench.dir, bench.header, bench.netlist, 16,
+                                                   name="power_up_test" if test else "power_up", test=test))
+    return getattr(bench, attribute)
 
 
 def live_run(bench, name, make_deck, judge, plain_first=False):

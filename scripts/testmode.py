@@ -42,6 +42,7 @@ SPREAD = 0.10        # ... within +-10% of it there
 OP_CM_TOL = 0.1      # n1's common mode within 0.1 V of vcm at each AC run's operating point
 OP_DIFF_TOL = 5e-3   # ... and its differential voltage within 5 mV of zero
 N1 = "xdut.xcore.n1"
+NEG_GM = "xdut.xcore.xneg"
 PLACEHOLDER = re.compile(r"@([a-z][a-z0-9_]*)@")
 
 
@@ -88,9 +89,10 @@ def deck(bench, name, nodeset="", **values):
 
 
 def static_run(bench, run_name, what, name, start=None, at_rest=True, **values):
-    """One run whose operating point must pass check_op. It starts from the operating point
-    that n1_capacitance kept in mode `start`, where there is one, else as benchlib.live_run
-    does (from the power-up state, then plain). Returns the log."""
+    """One run whose operating point must pass check_op. A run in test mode (start: neg_gm on
+    or off) starts from test_start's state, a run in normal mode (start None) as
+    benchlib.live_run does (from the power-up state, then plain), and so does a test-mode run
+    whose first operating point fails. Returns the log."""
     def judge(text):
         check_op(text, what, at_rest)
         return text
@@ -98,13 +100,27 @@ def static_run(bench, run_name, what, name, start=None, at_rest=True, **values):
     def make(nodeset):
         return deck(bench, name, nodeset, **values)
 
-    known = getattr(bench, "op_nodesets", {}).get(start)
+    known = test_start(bench, start) if start is not None else None
     if known:
         try:
             return judge(benchlib.run(bench.dir, run_name, make(known)))
         except BenchError as error:
             print(f"{run_name}: {error}; repeated as a fresh run", file=sys.stderr)
     return benchlib.live_run(bench, run_name, make, judge)
+
+
+def test_start(bench, neg_gm_on):
+    """.nodeset lines for a run in test mode: with neg_gm on, the operating point that
+    n1_capacitance kept where there is one; else the state that power-up reaches in test mode
+    with neg_gm off, less neg_gm's own nodes when it is on. From its nodes' off state Newton
+    did not find the neg_gm-on equilibrium at slow, and with them left free it did."""
+    kept = getattr(bench, "op_nodesets", {}).get(1)
+    if neg_gm_on and kept:
+        return kept
+    lines = benchlib.bench_power_up(bench, test=True)
+    if neg_gm_on:
+        lines = "".join(line + "\n" for line in lines.splitlines() if not line.startswith(f".nodeset v({NEG_GM}."))
+    return lines
 
 
 def check_op(text, what, at_rest=True):
@@ -127,11 +143,12 @@ def check_op(text, what, at_rest=True):
 
 def n1_capacitance(bench, code, mode):
     """n1's differential capacitance and n1's differential voltage at the operating point.
-    Each run's operating point becomes the start of the later static runs in its mode: from a
-    cold start ngspice reaches the test-mode point only after failed gmin and source stepping
-    and a transient op, twice a deck (the op and the AC), 2 to 6 min a deck at slow."""
+    The run's operating point, where n1 is at rest, becomes the start of the later runs in its
+    mode (test_start): from a cold start ngspice reaches the test-mode point only after failed
+    gmin and source stepping and a transient op, twice a deck (the op and the AC), 2 to 6 min
+    a deck at slow."""
     opraw = os.path.join(bench.dir, f"op_mode{mode}.raw")
-    text = static_run(bench, f"cap_mode{mode}", f"n1 admittance, mode {mode}", "cap", start=0 if mode else None,
+    text = static_run(bench, f"cap_mode{mode}", f"n1 admittance, mode {mode}", "cap", start=1 if mode else None,
                       at_rest=mode == 0, trim=benchlib.trim_sources(code), mode=mode, opraw=opraw)
     diff = check_op(text, f"n1 admittance, mode {mode}", at_rest=False)
     if abs(diff) <= OP_DIFF_TOL:

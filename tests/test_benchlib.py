@@ -150,7 +150,7 @@ class FakeBench:
 def test_live_run_starts_from_power_up_and_repeats_plain_only_when_latched(monkeypatch):
     decks = []
     monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): decks.append((name, deck)) or deck)
-    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args: ".nodeset v(xdut.vcm)=0.27\n")
+    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args, **keywords: ".nodeset v(xdut.vcm)=0.27\n")
 
     def live_when(guided):
         def judge(text):
@@ -170,7 +170,7 @@ def test_live_run_starts_from_power_up_and_repeats_plain_only_when_latched(monke
 def test_live_run_plain_first(monkeypatch):
     decks = []
     monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): decks.append((name, deck)) or deck)
-    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args: ".nodeset v(xdut.vcm)=0.27\n")
+    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args, **keywords: ".nodeset v(xdut.vcm)=0.27\n")
 
     def judge(text):
         if ".nodeset" not in text:
@@ -188,7 +188,7 @@ def test_live_run_plain_first(monkeypatch):
 
 def test_live_run_fails_when_latched_both_ways(monkeypatch):
     monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): deck)
-    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args: ".nodeset v(xdut.vcm)=0.27\n")
+    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args, **keywords: ".nodeset v(xdut.vcm)=0.27\n")
 
     def judge(text):
         raise BenchError("latched")
@@ -214,6 +214,17 @@ def test_power_up_retries_a_stalled_run_with_a_smaller_step(monkeypatch):
     assert ".nodeset v(xdut.vc1)=0.8373" in text
     assert len(decks) == 2
     assert " 5e-09 uic" in decks[0] and " 2e-09 uic" in decks[1]
+
+
+def test_power_up_closes_the_test_switches_only_in_test_mode(monkeypatch):
+    decks = []
+    monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): decks.append(deck) or "")
+    monkeypatch.setattr(benchlib, "read_last_point", lambda path: dict(LIVE_POINT))
+    benchlib.power_up_nodeset(".", "* h", "cells.spice", 16)
+    benchlib.power_up_nodeset(".", "* h", "cells.spice", 16, test=True)
+    assert "vts tm_sw 0 0" in decks[0] and "tm_sw vdd" not in decks[0]
+    assert "rts tm_sw vdd 1k" in decks[1] and "vts tm_sw" not in decks[1]
+    assert "vtm tm_en 0 0" in decks[0] and "vtm tm_en 0 0" in decks[1]
 
 
 def test_power_up_other_errors_are_not_retried(monkeypatch):

@@ -248,3 +248,20 @@ def test_check_op_refuses_a_point_mid_oscillation():
         testmode.check_op(log(0.40, 0.27, 0.0), "x", at_rest=False)       # latched common mode
     with pytest.raises(BenchError):
         testmode.check_op("n1cm_v = 0.27\nvcm_v = 0.27\n", "x")           # no differential printed
+
+
+def test_test_start_leaves_neg_gm_free_until_an_operating_point_is_kept(monkeypatch):
+    lines = ".nodeset v(xdut.xcore.n1p)=0.24\n.nodeset v(xdut.xcore.xneg.t1)=0.1\n"
+    asked = []
+    monkeypatch.setattr(testmode.benchlib, "bench_power_up", lambda bench, test=False: asked.append(test) or lines)
+
+    class Bench:
+        pass
+
+    bench = Bench()
+    assert testmode.test_start(bench, 0) == lines
+    assert testmode.test_start(bench, 1) == ".nodeset v(xdut.xcore.n1p)=0.24\n"
+    assert asked == [True, True]
+    bench.op_nodesets = {1: ".nodeset v(xdut.xcore.n1p)=0.2441\n"}
+    assert testmode.test_start(bench, 1) == ".nodeset v(xdut.xcore.n1p)=0.2441\n"
+    assert testmode.test_start(bench, 0) == lines
