@@ -858,9 +858,24 @@ ngspice 45 and the kit's models at the corner named.
   (benchlib.bench_power_up, one 15 us power-up a bench run, 62 s at slow), and repeat it plain
   only where that is not the working one (benchlib.live_run; cmfb's loop and step decks too).
   The trim search at 27 C and 1.2 V and the test-mode transient (KLU refuses .nodeset) stay
-  plain first. With the same .nodeset lines the plain .op's working point is kept to 0.000 mV
-  at tt (scratch op, code 16). At slow each corner .op now takes about 3 s. The circuits are
-  unchanged, because the latched branch belongs to the transconductor's common-mode coupling.
+  plain first. From the power-up state the filter's nodes at tt are those of the plain .op to
+  within 1 uV (scratch op, code 16), and at slow each corner .op takes about 3 s. Test-mode runs
+  in the testmode bench start from a second power-up with the test switches closed, and with
+  neg_gm on from that state less neg_gm's own nodes (from the full state Newton did not
+  converge at slow, from this one it did, with n1 at rest). The circuits are unchanged,
+  because the latched branch belongs to the transconductor's common-mode coupling.
+
+### The plain .op left the test comparator at its metastable point (tt)
+- Symptom: the trim bench at tt gave fc 4.3303 MHz from the power-up state against 4.3261 MHz
+  from the plain .op (signoff sim trim --corner tt, build/w-slowop/trim-tt and trim-tt-main),
+  at equal node voltages of the filter, and the same at reltol 1e-6 (scratch copies).
+- Cause: gmin stepping ends with the comparator's hysteresis latch at its balanced, unstable
+  point (a = b = 0.297 V, o1 = 0.78 V), which loads n1 otherwise than a decided latch (from
+  power-up a = 0.345 V, b = 0.100 V, o1 = 1.2 V). At slow the plain .op and power-up found the
+  comparator decided in opposite states.
+- Fix: the power-up state is the one the circuit reaches and is now what the AC runs
+  linearise. The comparator's two states load n1 differently by about 0.1 % of fc. This was
+  not measured further.
 
 ### The transient operating point at slow stopped short of the DC solution
 - Symptom: with the operating point from the power-up state the trim bench at slow gave
