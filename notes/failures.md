@@ -874,7 +874,7 @@ ngspice 45 and the kit's models at the corner named.
   power-up a = 0.345 V, b = 0.100 V, o1 = 1.2 V). At slow the plain .op and power-up found the
   comparator decided in opposite states.
 - Fix: the power-up state is the one the circuit reaches and is now what the AC runs
-  linearise. The comparator's two states load n1 differently by about 0.1 % of fc. This was
+  linearise. The metastable point and the decided latch differ by about 0.1 % of fc. This was
   not measured further.
 
 ### The transient operating point at slow stopped short of the DC solution
