@@ -147,10 +147,30 @@ class FakeBench:
     netlist = "cells.spice"
 
 
-def test_live_run_repeats_from_power_up_only_when_latched(monkeypatch):
+def test_live_run_starts_from_power_up_and_repeats_plain_only_when_latched(monkeypatch):
     decks = []
     monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): decks.append((name, deck)) or deck)
-    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args: ".nodeset v(xdut.vcm)=0.27\n")
+    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args, **keywords: ".nodeset v(xdut.vcm)=0.27\n")
+
+    def live_when(guided):
+        def judge(text):
+            if (".nodeset" in text) != guided:
+                raise BenchError("latched")
+            return "live"
+        return judge
+
+    assert benchlib.live_run(FakeBench(), "ac", lambda nodeset: nodeset + "deck", live_when(True)) == "live"
+    assert [name for name, _ in decks] == ["ac_pu"]
+    decks.clear()
+    assert benchlib.live_run(FakeBench(), "ac", lambda nodeset: nodeset + "deck", live_when(False)) == "live"
+    assert [name for name, _ in decks] == ["ac_pu", "ac"]
+    assert ".nodeset" not in decks[1][1]
+
+
+def test_live_run_plain_first(monkeypatch):
+    decks = []
+    monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): decks.append((name, deck)) or deck)
+    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args, **keywords: ".nodeset v(xdut.vcm)=0.27\n")
 
     def judge(text):
         if ".nodeset" not in text:
@@ -158,15 +178,24 @@ def test_live_run_repeats_from_power_up_only_when_latched(monkeypatch):
         return "live"
 
     bench = FakeBench()
-    assert benchlib.live_run(bench, "ac", lambda nodeset: nodeset + "deck", judge) == "live"
+    assert benchlib.live_run(bench, "ac", lambda nodeset: nodeset + "deck", judge, plain_first=True) == "live"
     assert [name for name, _ in decks] == ["ac", "ac_pu"]
     # a working first run is not repeated
     decks.clear()
-    assert benchlib.live_run(FakeBench(), "ac", lambda nodeset: "deck", lambda text: "plain") == "plain"
+    assert benchlib.live_run(FakeBench(), "ac", lambda nodeset: "deck", lambda text: "plain", plain_first=True) == "plain"
     assert [name for name, _ in decks] == ["ac"]
-    # latched both ways: the failure stands
-    with pytest.raises(BenchError):
-        benchlib.live_run(FakeBench(), "ac", lambda nodeset: "deck", judge)
+
+
+def test_live_run_fails_when_latched_both_ways(monkeypatch):
+    monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): deck)
+    monkeypatch.setattr(benchlib, "power_up_nodeset", lambda *args, **keywords: ".nodeset v(xdut.vcm)=0.27\n")
+
+    def judge(text):
+        raise BenchError("latched")
+
+    for plain_first in (False, True):
+        with pytest.raises(BenchError):
+            benchlib.live_run(FakeBench(), "ac", lambda nodeset: nodeset + "deck", judge, plain_first=plain_first)
 
 
 def test_power_up_retries_a_stalled_run_with_a_smaller_step(monkeypatch):
@@ -185,6 +214,17 @@ def test_power_up_retries_a_stalled_run_with_a_smaller_step(monkeypatch):
     assert ".nodeset v(xdut.vc1)=0.8373" in text
     assert len(decks) == 2
     assert " 5e-09 uic" in decks[0] and " 2e-09 uic" in decks[1]
+
+
+def test_power_up_closes_the_test_switches_only_in_test_mode(monkeypatch):
+    decks = []
+    monkeypatch.setattr(benchlib, "run", lambda folder, name, deck, may_fail=(): decks.append(deck) or "")
+    monkeypatch.setattr(benchlib, "read_last_point", lambda path: dict(LIVE_POINT))
+    benchlib.power_up_nodeset(".", "* h", "cells.spice", 16)
+    benchlib.power_up_nodeset(".", "* h", "cells.spice", 16, test=True)
+    assert "vts tm_sw 0 0" in decks[0] and "tm_sw vdd" not in decks[0]
+    assert "rts tm_sw vdd 1k" in decks[1] and "vts tm_sw" not in decks[1]
+    assert "vtm tm_en 0 0" in decks[0] and "vtm tm_en 0 0" in decks[1]
 
 
 def test_power_up_other_errors_are_not_retried(monkeypatch):
