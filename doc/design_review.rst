@@ -128,7 +128,8 @@ bookkeeping error.
        replica at the trimmed code; the headroom figures come from bench copies of the cell's
        devices. Open: the vc1 regulator's copy device still runs below the cells' current
        density, and at slow and slow_hot, code 26, the vc1-side devices leave triode by about
-       7 mV at the input's peak.
+       7 mV at the input's peak; in the whole filter at slow vc1 also sits about 30 mV under
+       its reference, as the pass device's driver leaves saturation.
      - gm bench triode_margin_mv and sat_margin_mv at every corner.
    * - R14
      - The servo reads the replica's own offset as part of G V0: dVc spread 63.6 to 110 mV.
@@ -150,7 +151,10 @@ bookkeeping error.
      - cmfb_pm took the single-node breaks only, at code 16.
      - medium
      - The row takes the least over single and joint modes, at each corner's trimmed code.
-     - cmfb bench.
+       The joint alternating-sign mode is the least; with the drawn cell's wiring on the
+       replica path it fell under 50 deg at fast, so the shared integrator's MIM went from
+       0.4 to 0.8 pF. Open outside CI: ff with wcs passives (code 25) stays under 50 deg.
+     - cmfb bench; `make crossings`.
    * - R18
      - The test-mode oscillation sits 4.8 % below fc: the cells' excess phase peaks the band
        edge while the resonator is first-order blind to it.
@@ -172,8 +176,12 @@ bookkeeping error.
    * - R21
      - The testmode transient stopped at slow ("timestep too small").
      - high
-     - See notes/failures.md, test path.
-     - testmode bench at slow.
+     - The transient no longer stops; at slow every static operating point fell back to
+       ngspice's transient op and the bench passed signoff's time-out. Each operating point
+       now starts from the corner's power-up state (the test-mode ones from a power-up with
+       the test switches closed) and is still judged live, and the configuration doubles the
+       tools' time-out for the bench at slow on the extracted cell. See notes/failures.md.
+     - testmode bench at slow (testmode_start, testmode_ratio).
    * - R22
      - Power-up at tt, -20 C settled into an alternating common-mode relaxation; the input
        common-mode range was not stated.
