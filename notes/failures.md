@@ -833,6 +833,13 @@ ngspice 45 and the kit's models at the corner named.
 - Fix: the planted fault is now a wrong node on one line, the output's grounded MIM wired to
   the input inp instead of vss (tests/faults/output_mim_to_input.patch): peak_db 3.96 dB at tt.
   The regulated cascodes' own stability is judged by the loops bench (second review, case 1).
+- Later: once the transconductor was drawn, a slip in its schematic alone no longer reaches
+  the simulation (the patched schematic fails LVS, and the extraction loses the inner nets'
+  names, so the gm bench stopped with an error in CI). The fault now puts the cascode loops'
+  compensation MIMs on x1 and x2 instead of g1 and g2 in the schematic and the layout's table
+  alike (tests/faults/cascode_mim_on_x.patch, rebuilt by make layout): LVS matches and peak_db
+  is 5.24 dB at tt (scratch copy, `signoff sim signoff/solway.toml gm --corner tt`). With the
+  MIMs only made smaller (24 fF against 70 fF) the peak was 0.26 dB, not caught.
 
 ### KLU refuses .nodeset: every test-mode transient aborted (CI run of 04:49)
 - Symptom: at all four corners the testmode transient, started from the power-up state,
