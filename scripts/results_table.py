@@ -24,7 +24,11 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
             raise ValueError(f"{path}: not signoff's values.csv (columns {reader.fieldnames})")
         for line in reader:
-            where = line["where"].split(" ")[0]          # "slow sample 3" -> "slow"
+            # "slow sample 3" -> "slow"; a statistic over samples: "slow, mean of 30 samples"
+            where, _, statistic = line["where"].partition(",")
+            where = where.split(" ")[0]
+            if statistic:
+                where = (where, statistic.strip())
             values.setdefault(line["row"], {}).setdefault(where, []).append(float(line["value"]))
             units[line["row"]] = (line["unit"], line["netlist"])
     return values, units
@@ -60,7 +64,16 @@ def table(values, units, names, described):
     for name, (about, limit, status) in zip(names, described):
         at = values.get(name, {})
         unit = units.get(name, ("", ""))[0]
-        cells = [fmt(at[c]) if c in at else "-" for c in CORNERS]
+        cells = []
+        for corner in CORNERS:
+            statistic = [key for key in at if isinstance(key, tuple) and key[0] == corner]
+            if corner in at:
+                cells.append(fmt(at[corner]))
+            elif statistic:
+                numbers = at[statistic[0]]
+                cells.append(" to ".join(f"{n:.4g}" for n in sorted(numbers)) + f" ({statistic[0][1]})")
+            else:
+                cells.append("-")
         out.append(f"| {name}: {about} | {limit} | {unit} | " + " | ".join(cells) + f" | {status} |")
     return out
 
