@@ -12,11 +12,12 @@ squares it with a comparator and counts it against an 8 MHz reference: the cutof
 12-bit code (about 32 x fc in MHz). Everything is transistor-level SPICE on the kit's
 devices; the counter is synthesisable SystemVerilog run in ngspice through d_cosim.
 
-The whole circuit is on transistors at every corner, with the transconductor's second design
-(sinks that track the cell through a common-mode replica); its layout is not drawn yet, so
-every figure below is from the schematic. It is **not signed off**: only a `signoff run` that
-ends in SIGNOFF PASS is, and this one ends in SIGNOFF OPEN with the items of
-[signoff/pending](signoff/pending) unmet or not built.
+The whole circuit is on transistors at every corner. The transconductor is drawn
+(layout/transconductor.py, DRC and LVS clean) and every one of its twelve instances simulates
+its extracted netlist; the other blocks are schematics. The filter is **not signed off**: only
+a `signoff run` that ends in SIGNOFF PASS is, and the filter's run ends in SIGNOFF OPEN with the
+items of [signoff/pending](signoff/pending) unmet or not built. The drawn transconductor's own
+configuration (signoff/transconductor.toml) ends in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -49,12 +50,16 @@ common-mode loop: the top ties cmo and cmi of every transconductor driving nk in
 
 ## Results
 
-All figures below are **schematic** (the transconductor's layout is not drawn for this cell yet),
-from one run unless a line says otherwise: `bash .ci/run` on a clean clone of commit 7ecb5fa
-(on 2026-12-24, 19:22 to 20:05 UTC, 8 cores), which runs `signoff run signoff/solway.toml` over
-the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives), slow_hot (ss, 1.08 V,
-85 C, wcs) and fast (ff, 1.32 V, 85 C, bcs). It ended in **SIGNOFF OPEN**: every row failed is on
-the pending list. CI wall time 42 min 31 s.
+Every figure below comes from one run unless a line says otherwise: `bash .ci/run` on a clean
+clone of commit 0fadb0c (on 2026-12-25, 00:11 to 00:57 UTC, 8 cores), which runs `signoff run
+signoff/transconductor.toml` and `signoff run signoff/solway.toml` over the corners tt (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs) and fast
+(ff, 1.32 V, 85 C, bcs). Each figure is from the **extracted** transconductor in all twelve
+instances with the other blocks' schematics (signoff words that "met on the schematic", since
+not every block is drawn). The filter's run ended in SIGNOFF OPEN on its rows: every row
+failed is on the pending list. Its planted circuit fault gave an error in that run instead of
+a failed row (the fault patched the schematic alone, which no longer reaches the simulation);
+it is replaced (notes/failures.md) and was run again in the CI named under "Time of each bench".
 
 ### Rows of the specification
 
@@ -62,49 +67,46 @@ the pending list. CI wall time 42 min 31 s.
      and table.md, and pasted here -->
 | row | limit | unit | tt | slow | slow_hot | fast | status |
 |---|---|---|---|---|---|---|---|
-| fc_trimmed: -3 dB cutoff after trim, extracted transconductor | at least 4.085, at most 4.515 | MHz | 4.326 | 4.179 | 4.386 | 4.193 | met on the schematic |
-| atten_8m6: attenuation at 8.6 MHz after trim, extracted transconductor | at least 27 | dB | 28.35 | 30.23 | 28.11 | 29.17 | met on the schematic |
-| thd: THD, 300 mVpp differential, 1 MHz | at most 1.5 | % | 0.4417 | 0.5703 | 0.7972 | 0.4465 | met on the schematic |
-| mc_gain: gain at 1 MHz against nominal, every mismatch sample | at least -1, at most 1 | dB | - | -0.3411 to 0.3414 (30) | - | - | met on the schematic |
-| mc_offset: untrimmed differential output offset, every mismatch sample | at least -40, at most 40 | mV | - | -17.83 to 29.86 (30) | - | - | met on the schematic |
-| cmfb_pm: common-mode feedback phase margin, worst integrator | at least 50 | deg | 66.44 to 95.29 (7) | 94.45 to 103.9 (7) | 74.15 to 96.86 (7) | 50.92 to 95.82 (7) | met on the schematic |
-| testmode_start: test-mode oscillation start | at most 20 |  | - | - | - | - | not measured |
-| testmode_ratio: count over 32 x cutoff in MHz, transistors with the logic | at least 0.96, at most 1.04 |  | - | - | - | - | not measured |
-| power: supply power, normal mode | at most 3.6 | mW | 2.491 | - | - | - | met on the schematic |
-| function_tt: whole circuit: 1 MHz passed over 16 MHz, transient, typical | at least 40 | dB | 53.43 | - | - | - | met on the schematic |
-| function: whole circuit: 1 MHz passed over 16 MHz, transient | at least 40 | dB | 53.43 | 59.18 | 58.89 | 46.12 | met on the schematic |
-| loops_pm: phase margin of the bias servo and every other loop, worst | at least 50 | deg | 63.68 to 98.04 (10) | 60.37 to 133.8 (10) | 64.93 to 104.5 (10) | 64.19 to 109 (10) | met on the schematic |
+| fc_trimmed: -3 dB cutoff after trim, extracted transconductor | at least 4.085, at most 4.515 | MHz | 4.261 | 4.242 | 4.33 | 4.228 | met on the schematic |
+| atten_8m6: attenuation at 8.6 MHz after trim, extracted transconductor | at least 27 | dB | 29.33 | 29.64 | 29.22 | 29.17 | met on the schematic |
+| thd: THD, 300 mVpp differential, 1 MHz | at most 1.5 | % | 0.4367 | 0.5534 | 0.7013 | 0.527 | met on the schematic |
+| mc_gain: gain at 1 MHz against nominal, every mismatch sample | at least -1, at most 1 | dB | - | -0.4685 to 0.351 (30) | - | - | met on the schematic |
+| mc_offset: untrimmed differential output offset, every mismatch sample | at least -40, at most 40 | mV | - | -36.01 to 32.99 (30) | - | - | met on the schematic |
+| cmfb_pm: common-mode feedback phase margin, worst integrator | at least 50 | deg | 73.79 to 97.76 (7) | 90.12 to 98.76 (7) | 78.91 to 100.5 (7) | 60.44 to 98.65 (7) | met on the schematic |
+| testmode_start: test-mode oscillation start | at most 20 | us | 0.8973 | 0.9884 | 1.762 | 0.8512 | met on the schematic |
+| testmode_ratio: count over 32 x cutoff in MHz, transistors with the logic | at least 0.96, at most 1.04 |  | 0.9682 | 0.9871 | 0.9671 | 0.9682 | met on the schematic |
+| power: supply power, normal mode | at most 3.6 | mW | 2.517 | - | - | - | met on the schematic |
+| function_tt: whole circuit: 1 MHz passed over 16 MHz, transient, typical | at least 40 | dB | 53.38 | - | - | - | met on the schematic |
+| function: whole circuit: 1 MHz passed over 16 MHz, transient | at least 40 | dB | 53.38 | 58.88 | 59.08 | 45.97 | met on the schematic |
+| loops_pm: phase margin of the bias servo and every other loop, worst | at least 50 | deg | 61.69 to 98.6 (11) | 58.37 to 131.4 (11) | 62.72 to 104.4 (11) | 62.28 to 108.6 (11) | met on the schematic |
 | gm_peaking: transconductance peaking, regulated-cascode loops | at most 1 | dB | 0 | 0 | 0 | 0 | met on the schematic |
-| startup: power-up to operating point, no .op | at most 20 | us | 7.722 | 10.02 | 14.46 | 5.744 | met on the schematic |
+| startup: power-up to operating point, no .op | at most 20 | us | 7.85 | 10.11 | 14.65 | 6.03 | met on the schematic |
 | model_fc: model cutoff against the transistors | at most 3 |  | - | - | - | - | not measured |
 | logic_bench: self-checking bench around the model, failed checks | at most 0 |  | - | - | - | - | not measured |
 | logic_reset: unknown output bits after reset, Icarus | at most 0 |  | - | - | - | - | not measured |
 | flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 |  | - | - | - | - | not measured |
 | flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 |  | - | - | - | - | not measured |
 | flow_clean: routing DRC and antenna violations | at most 0 |  | - | - | - | - | not measured |
-| fc_untrimmed: -3 dB cutoff at the middle trim code (untrimmed spread) | no limit | MHz | 4.326 | 3.528 | 3.599 | 5.248 | measured on the schematic (stretch) |
-| noise: output noise 0.1 to 4.3 MHz, from .noise | at most 150 | uVrms | 434.6 | 339.4 | 404.2 | 444.7 | missed on the schematic (stretch) |
-| thd_stretch: THD, 300 mVpp differential, 1 MHz | at most 0.5 | % | 0.4417 | 0.5703 | 0.7972 | 0.4465 | missed on the schematic (stretch) |
-| trim_span_low: trim: k(0) = G(code 0) / G(code 16), replica in the whole filter | at most 0.7 |  | 0.6954 | 0.6953 | 0.6956 | 0.695 | met on the schematic |
+| fc_untrimmed: -3 dB cutoff at the middle trim code (untrimmed spread) | no limit | MHz | 4.369 | 3.568 | 3.626 | 5.323 | measured on the schematic (stretch) |
+| noise: output noise 0.1 to 4.3 MHz, from .noise | at most 150 | uVrms | 438.2 | 330.7 | 404.7 | 460.2 | missed on the schematic (stretch) |
+| thd_stretch: THD, 300 mVpp differential, 1 MHz | at most 0.5 | % | 0.4367 | 0.5534 | 0.7013 | 0.527 | missed on the schematic (stretch) |
+| trim_span_low: trim: k(0) = G(code 0) / G(code 16), replica in the whole filter | at most 0.7 |  | 0.6955 | 0.6953 | 0.6956 | 0.695 | met on the schematic |
 | trim_span_high: trim: k(31) = G(code 31) / G(code 16), replica in the whole filter | at least 1.3 |  | 1.31 | 1.312 | 1.309 | 1.306 | met on the schematic |
-| mc_offset_mean: untrimmed output offset, mean over the mismatch samples | no limit | mV | - | - | - | - | measured on the schematic (stretch) |
-| mc_offset_3sigma: untrimmed output offset, three sigma about the mean over the mismatch samples | no limit | mV | - | - | - | - | measured on the schematic (stretch) |
-| mc_dvc_spread: vc2 - vc1 over the mismatch samples, sigma over mean (the replica's accuracy) | no limit |  | - | - | - | - | measured on the schematic (stretch) |
-| startup_temp: power-up to operating point at tt, -20 C and 85 C, no .op | at most 20 | us | 7.114 to 8.918 (2) | - | - | - | met on the schematic |
+| mc_offset_mean: untrimmed output offset, mean over the mismatch samples | no limit | mV | - | 2.452 (mean of 30 samples) | - | - | measured on the schematic (stretch) |
+| mc_offset_3sigma: untrimmed output offset, three sigma about the mean over the mismatch samples | no limit | mV | - | -43.88 to 48.78 (3sigma of 30 samples) | - | - | measured on the schematic (stretch) |
+| mc_dvc_spread: vc2 - vc1 over the mismatch samples, sigma over mean (the replica's accuracy) | no limit |  | - | 0.1386 (sigma/mean of 30 samples) | - | - | measured on the schematic (stretch) |
+| startup_temp: power-up to operating point at tt, -20 C and 85 C, no .op | at most 20 | us | 7.247 to 9.122 (2) | - | - | - | met on the schematic |
 <!-- end of generated table -->
 
-A cell "-" means no value at that corner: the row is not run there (power, function_tt, mc,
-startup_temp), or the bench gave no value (testmode at slow, stopped at signoff's 30-minute
-limit). Where one corner's run gives no value, signoff keeps no value of that row at all; the
-test-mode figures at the other three corners are in the test-mode table below. The mismatch
-stretch rows over the same 30 samples: offset mean 3.99 mV, mean -+ 3 sigma -39.8 to +47.8 mV,
-vc2 - vc1 spread 13.9 % (sigma over mean).
+A cell "-" means that the row is not run at that corner (power, function_tt, mc, startup_temp)
+or has no bench yet.
 
-Loops, the same run: the regulated-cascode loops give 63.7 / 60.4 / 64.9 / 64.2 deg at 42.2 /
-42.5 / 30.3 / 42.6 MHz (tt / slow / slow_hot / fast); the replica's shared common-mode loop at
-code 31 gives 89.4 / 101.5 / 95.4 / 90.2 deg. The cmfb bench's least margin is the joint
-alternating-sign mode: 66.4 / 94.5 / 74.2 / 50.9 deg; a 20 mV input common-mode step rings
-26.5 / 33.9 / 28.0 / 30.9 % and settles in 209 / 435 / 364 / 172 ns.
+Loops, the same run: the regulated-cascode loops give 61.7 / 58.4 / 62.7 / 62.3 deg at 35.9 /
+36.3 / 25.8 / 36.1 MHz (tt / slow / slow_hot / fast); the local common-mode loops 95.0 / 91.9 /
+101.0 / 99.5 deg; the replica's shared common-mode loop at code 31 gives 91.6 / 94.4 / 94.9 /
+93.5 deg. The cmfb bench's least margin is the joint alternating-sign mode: 73.8 / 90.1 / 78.9 /
+60.4 deg at 3.2 / 1.3 / 1.8 / 4.9 MHz; a 20 mV input common-mode step rings 61.9 / 25.3 / 94.8 /
+80.3 % and settles in 370 / 598 / 653 / 297 ns.
 
 ### Headroom of the transconductor (R1, R3 to R5, R12, R13)
 
@@ -115,57 +117,64 @@ copies of the cell's devices driven from its nets. The least cascode current is 
 
 | figure | tt | slow | slow_hot | fast |
 |---|---|---|---|---|
-| trim code (gm bench; trim bench) | 15; 16 | 26; 26 | 26; 26 | 8; 7 |
-| G per output terminal, uS | 49.55 | 55.15 | 55.41 | 44.99 |
-| dVc = vc2 - vc1, mV | 105.0 | 100.6 | 146.9 | 110.7 |
-| vc1, mV | 842.0 | 850.6 | 799.6 | 810.1 |
-| least triode margin (Vov - Vsd) of the four cell devices over a 150 mV-peak input, mV | 43.3 | -7.1 | -7.3 | 80.1 |
-| least saturation margin (Vds - Vdsat) of the cascodes and their amplifiers, mV | 104.6 | 51.5 | 47.4 | 61.3 |
-| least cascode current over the THD tone, whole filter, uA | 13.22 | 5.13 | 6.65 | 16.98 |
-| rail current at 2f (1 MHz, 150 mV peak), uA | 0.47 | 0.95 | 0.98 | 0.31 |
+| trim code (gm bench; trim bench) | 15; 15 | 25; 25 | 26; 25 | 8; 7 |
+| G per output terminal, uS | 49.57 | 54.73 | 55.17 | 45.00 |
+| dVc = vc2 - vc1, mV | 105.5 | 100.5 | 146.4 | 111.3 |
+| vc1, mV | 842.1 | 850.9 | 799.6 | 810.1 |
+| least triode margin (Vov - Vsd) of the four cell devices over a 150 mV-peak input, mV | 43.5 | -6.6 | -6.9 | 80.1 |
+| least saturation margin (Vds - Vdsat) of the cascodes and their amplifiers, mV | 107.5 | 68.6 | 50.8 | 66.2 |
+| least cascode current over the THD tone, whole filter, uA | 12.25 | 4.54 | 5.89 | 17.11 |
+| rail current at 2f (1 MHz, 150 mV peak), uA | 0.47 | 1.09 | 1.01 | 0.30 |
 | peak of \|Gm(f)\| above 100 kHz, to 100 MHz, dB | 0 | 0 | 0 | 0 |
-| the cell's current (vdd, vc1, vc2), uA | 152.6 | 115.7 | 115.0 | 184.8 |
+| the cell's current (vdd, vc1, vc2), uA | 153.6 | 116.2 | 115.2 | 186.4 |
 
 At slow and slow_hot the vc1-side devices leave triode by about 7 mV at the input's peak, at
-code 26 (R13 is open: the vc1 regulator's copy device still runs at a lower current density
-than the cells). THD there is 0.57 and 0.80 %.
+codes 25 and 26 (R13 is open: the vc1 regulator's copy device still runs at a lower current
+density than the cells, and in the whole filter at slow vc1 sits about 30 mV under its
+reference). THD there is 0.55 and 0.70 %.
 
 ### Current of each block (R2)
 
 power bench at tt, the same run (mean over 1-3 us of a transient, normal mode, code 16):
-2.491 mW in all (limit 3.6 mW, plan 2.6 mW).
+2.517 mW in all (limit 3.6 mW, plan 2.6 mW). Each block's devices on vdd are found by their
+nets in the netlist that the run simulates, so the sums hold for the extracted cell.
 
 | block | current, uA | budget, uA |
 |---|---|---|
-| twelve transconductors (eleven and the replica): rails vc1 + vc2 1430.6, own devices on vdd 307.8 | 1738.3 (144.9 each) | 130 each |
+| twelve transconductors (eleven and the replica): rails vc1 + vc2 1449.9, own devices on vdd 306.0 | 1755.9 (146.3 each) | 130 each |
 | out_buffer | 297.7 | 300 |
-| test_comparator | 8.1 | 60 |
+| test_comparator | 12.8 | 60 |
 | neg_gm (off in normal mode) | 0.0002 | 20 |
 | bias_gen (the rest) | 31.5 | 200 |
 
-Each transconductor is 11 % over its budget (the replica's quarter cell and the larger
-amplifiers); the total stays inside the plan. neg_gm draws about 29 uA in test mode, over its
-20 uA budget (scratch .op of the cell at tt while it was sized, not this run).
+Each transconductor is 13 % over its budget (the replica's quarter cell and the larger
+amplifiers); the total stays inside the plan. The comparator rests in either state in normal
+mode (its inputs are equal), which moves its current by about 5 uA between runs. neg_gm draws
+about 29 uA in test mode, over its 20 uA budget (scratch .op of the cell at tt while it was
+sized, not this run).
 
 ### Test mode (R6 to R9, R18 to R21)
 
 testmode bench, the same run. The counter (rtl/tm_counter.sv through d_cosim) counts the
 comparator's output; the locked gate (valid, settled amplitude of at least 50 mV peak
 differential and 100 x the rms that the injected start signal alone makes at n1) is passed at
-tt, slow_hot and fast. At slow the bench was stopped at signoff's 30-minute limit in its
-transient (signoff/pending).
+all four corners.
 
 | figure | tt | slow | slow_hot | fast |
 |---|---|---|---|---|
-| trim code; fc at the corner, MHz | 16; 4.326 | - | 26; 4.386 | 7; 4.193 |
-| n1's capacitance, test against normal mode (R7), % | +0.90 | - | +0.95 | +0.42 |
-| resonance of n1 with neg_gm off, MHz | 4.389 | - | 4.407 | 4.265 |
-| loss at n1; neg_gm's conductance, uS (ratio) | 6.57; -25.07 (3.82) | - | 6.49; -16.80 (2.59) | 7.86; -25.96 (3.30) |
-| injected start signal at n1, uV rms; settled amplitude over the .noise estimate | 205; 38.0 | - | 171; 41.4 | 212; 41.9 |
-| settled amplitude a side, mV | 40.9 | - | 37.1 | 47.6 |
-| start_us | 0.89 | - | 1.88 | 0.85 |
-| osc frequency; code; code - 32 x f_osc | 4.275 MHz; 136; -0.81 | - | 4.339 MHz; 139; +0.16 | 4.134 MHz; 132; -0.28 |
-| ratio = code / (32 x fc) | 0.982 | - | 0.990 | 0.984 |
+| trim code; fc at the corner, MHz | 15; 4.261 | 25; 4.242 | 25; 4.330 | 7; 4.228 |
+| n1's capacitance, test against normal mode (R7), % | +0.34 | +0.81 | +0.62 | -0.27 |
+| resonance of n1 with neg_gm off, MHz | 4.245 | 4.261 | 4.235 | 4.213 |
+| loss at n1; neg_gm's conductance, uS (ratio) | 6.82; -25.03 (3.67) | 4.97; -24.24 (4.88) | 5.91; -16.83 (2.85) | 8.27; -25.94 (3.14) |
+| injected start signal at n1, uV rms; settled amplitude over the .noise estimate | 201; 38.1 | 160; 42.6 | 179; 41.2 | 210; 41.2 |
+| settled amplitude a side, mV | 40.5 | 35.2 | 38.7 | 46.6 |
+| start_us | 0.90 | 0.99 | 1.76 | 0.85 |
+| osc frequency; code; code - 32 x f_osc | 4.137 MHz; 132; -0.38 | 4.185 MHz; 134; +0.09 | 4.190 MHz; 134; -0.09 | 4.090 MHz; 131; +0.13 |
+| ratio = code / (32 x fc) | 0.968 | 0.987 | 0.967 | 0.968 |
+
+The ratio meets its row at every corner but sits 3.2 % under fc at tt, slow_hot and fast
+(R18's aim was 2 %): with the extracted cell the resonance of n1 fell from 1.5 % above fc
+(schematic) to 0.4 % under it, and neg_gm's own shift of 2.5 % adds to that.
 
 The counter's own tests (tests/test_tm_counter.py, through d_cosim in ngspice): code = 32 x f
 +-1 at 3, 4.3 and 5.6 MHz, saturation at 4095, valid low during the wait, everything cleared
@@ -174,9 +183,10 @@ while tm_en is low, a second measurement with the oscillator stopped reads 0 wit
 ### Crossings of the ranges
 
 `make crossings JOBS=8 CROSS_BENCHES="gm startup loops cmfb trim"` (crossings/solway_crossings.toml,
-run once after the CI run above, on the same commit, outside CI; the testmode bench was left
-out for time). The trim code is searched on each die at 27 C and 1.2 V and then held. Rows
-judged as in signoff/solway.toml:
+outside CI) ran once on the **schematic** of the cell before it was drawn (commit 7ecb5fa, wire
+loads estimated, shared integrator 0.4 pF; the testmode bench was left out for time). The trim
+code is searched on each die at 27 C and 1.2 V and then held. Rows judged as in
+signoff/solway.toml:
 
 | crossing | gm_peaking, dB | startup, us | loops_pm, deg | k0; k31 | cmfb_pm, deg | fc, MHz; atten, dB; THD, % |
 |---|---|---|---|---|---|---|
@@ -187,8 +197,39 @@ judged as in signoff/solway.toml:
 | tt at 85 C | 0 | 8.92 | 64.9 | 0.6953; 1.3089 | 59.0 | 4.313; 28.50; 0.59 |
 
 Both misses are the joint alternating-sign common-mode mode at a fast process (at ff with wcs
-passives the code is 25). They stand in signoff/pending until the common-mode loops are
-mended. Every other row is met at every crossing.
+passives the code is 25). With the drawn cell and the shared integrator at 0.8 pF, the cmfb
+bench alone at those two crossings (`signoff sim crossings/solway_crossings.toml cmfb --corner
+ff_wcs` and `--corner fast --at vdd=1.08`, extracted cell, commit 3fc4279) gives 46.8 deg at ff
+with wcs passives (still missed, signoff/pending) and 58.4 deg at fast with 1.08 V (met). The
+other benches were not run again at the crossings on the drawn cell.
+
+### The drawn transconductor
+
+layout/transconductor.py places the kit's PCells and draws the wiring of this one cell
+(`make layout`, under a second): 68.66 x 51.70 um = **3550 um2**, 92 device fingers and 18
+dummies, seven MIMs over the devices. The four-transistor cell is a cross-coupled quad (two rows,
+each matched pair about a common centre, dummies at the ends, the replica's four quarter-width
+devices inside it); the mirror row of the X, output and trim sinks, the amplifiers' pairs and
+mirrors and the CMFB sense pairs are interdigitated about their centres. The cell's n-well is on
+vc2, the cascodes' wells on x1, x2 and y. The script measures two of the kit's rules on what
+it draws and fails when either is broken: every N+ area outside a well lies within 20 um of a
+substrate tie (farthest 14.17 um) and the space beside wide lines.
+
+![layout of the transconductor](docs/transconductor_layout.png)
+
+signoff/transconductor.toml, the same CI run: DRC 0 errors (the kit's deck), LVS match, C-only
+extraction with 397.5 fF of wiring capacitance in all; gm_peaking 0 dB at all four corners on the
+extracted cell alone (the gm bench with its bias lines at bias_gen's levels for the corner from
+ideal sources, dVc searched for G), and the planted layout fault (the vc1-side pair's gates
+crossed in the script's device table) refused by LVS. SIGNOFF PASS.
+
+Wiring capacitance of the extracted cell on its main nets (fF, all of each net's capacitors):
+
+| x1 | x2 | inp | inn | outp | outn | g1 | g2 | d | y | cml | cmo |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 32.2 | 31.8 | 14.8 | 17.2 | 22.7 | 22.7 | 18.3 | 17.9 | 32.3 | 16.3 | 35.6 | 24.9 |
+
+The schematic's fingers follow the drawing (ng), and it carries no estimated wire loads.
 
 ### Time of each bench in that run (R10)
 
