@@ -1002,3 +1002,15 @@ ngspice 45 and the kit's models at the corner named.
 - Fix: the shared integrator's MIM from 0.4 to 0.8 pF (23 um square, in the same row of MIMs):
   60.4 deg at fast with a crossover of 4.9 MHz (same command). The step response rings 80 %
   (52 % before) and settles in 297 ns (170 ns before).
+
+### Test-mode ratio 3 % under fc with the extracted cell (R18)
+- Symptom: testmode_ratio 0.968 / 0.987 / 0.967 / 0.968 (tt / slow / slow_hot / fast) on the
+  drawn cell (CI run of 0fadb0c), against 0.982 / - / 0.990 / 0.984 on the schematic. The row
+  (0.96 to 1.04) is met, R18's aim of 2 % is not.
+- Cause: n1's resonance with neg_gm off fell from 1.5 % above fc to 0.4 % under it (4.245
+  against 4.261 MHz at tt), so neg_gm's own shift of 2.5 % is no longer offset. The drawn cell
+  changes the balance between the cells' excess phase, which peaks the band edge, and the node
+  capacitance that the resonator sees (wiring on x1 and x2 of 32 fF against the 3 fF estimate,
+  lighter gates with pre_layout=0).
+- Fix: not made. Larger lead MIMs would raise the ratio and lower the alternating common-mode
+  margin (the lead MIMs' common-mode injection is part of it), so both need one more pass.
