@@ -161,6 +161,8 @@ bookkeeping error.
      - high
      - A phase-lead MIM from each input gate to the X node it drives (a MIM from input to
        output cancels between the two cells of a node pair); node MIMs less the lead MIMs.
+       Open: on the extracted cell the oscillation sits 3.2 % under fc at three corners (the
+       row is met, the 2 % aim is not).
      - testmode_ratio at the four corners; atten_8m6 rechecked.
    * - R19
      - neg_gm falls below the resonator's loss at slow_hot.
