@@ -212,8 +212,9 @@ layout/transconductor.py places the kit's PCells and draws the wiring of this on
 (`make layout`, under a second): 68.66 x 51.70 um = **3550 um2**, 92 device fingers and 18
 dummies, seven MIMs over the devices. The four-transistor cell is a cross-coupled quad (two rows,
 each matched pair about a common centre, dummies at the ends, the replica's four quarter-width
-devices inside it); the mirror row of the X, output and trim sinks, the amplifiers' pairs and
-mirrors and the CMFB sense pairs are interdigitated about their centres. The cell's n-well is on
+devices inside it); the mirror row of the X, output and trim sinks stands in mirror image
+about its diode, and the amplifiers' pairs and mirrors and the CMFB sense pairs are
+interdigitated about their centres. The cell's n-well is on
 vc2, the cascodes' wells on x1, x2 and y. The script measures two of the kit's rules on what
 it draws and fails when either is broken: every N+ area outside a well lies within 20 um of a
 substrate tie (farthest 14.17 um) and the space beside wide lines.
