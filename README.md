@@ -14,10 +14,18 @@ devices; the counter is synthesisable SystemVerilog run in ngspice through d_cos
 
 The whole circuit is on transistors at every corner. The transconductor is drawn
 (layout/transconductor.py, DRC and LVS clean) and every one of its twelve instances simulates
-its extracted netlist; the other blocks are schematics. The filter is **not signed off**: only
-a `signoff run` that ends in SIGNOFF PASS is, and the filter's run ends in SIGNOFF OPEN with the
-items of [signoff/pending](signoff/pending) unmet or not built. The drawn transconductor's own
-configuration (signoff/transconductor.toml) ends in SIGNOFF PASS.
+its extracted netlist; the other blocks are schematics. A real-number SystemVerilog model
+(model/solway_model.sv) takes its parameters from block runs at each corner and agrees with
+the transistors' cutoff within 0.9 %; the counter has a self-checking bench around the model,
+a reset test in Icarus, and goes through the kit's stock OpenROAD flow (flow/).
+
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. In the CI run below both
+configurations end in SIGNOFF PASS: signoff/solway.toml (every row of the specification,
+judged on the extracted transconductor and the other blocks' schematics, which signoff words
+"met on the schematic"; four planted faults caught) and signoff/transconductor.toml (the drawn
+cell alone: DRC, LVS, extraction, its row). What stays open beyond the rows is in
+[signoff/pending](signoff/pending) and under "What is open". The reference manual, with every
+pin and figure and its source, is [docs/datasheet.md](docs/datasheet.md).
 
 ## Block diagram
 
@@ -48,21 +56,20 @@ common-mode loop: the top ties cmo and cmi of every transconductor driving nk in
 | cells/test_comparator.spice | continuous-time comparator with 10-20 mV hysteresis (R9) |
 | top/solway_core.spice, top/solway_filter.spice | the ladder with its MIMs, muxes and test path; the whole filter with bias_gen and the replica (a level above the leaf cells, .included by the benches) |
 | rtl/tm_counter.sv | the test-mode counter (R8): osc-clocked, synchronised window, asynchronous clears, saturating, valid always rises |
+| model/solway_model.sv | the real-number model of the ladder, the buffer and the test path |
+| flow/flow.py, flow/config.mk, flow/tm_counter.sdc | the counter through the stock OpenROAD flow and OpenSTA at its two Liberty corners |
 
 ## Results
 
 Every figure below comes from one run unless a line says otherwise: `bash .ci/run` on a clean
-clone of commit 0fadb0c (on 2026-12-25, 00:11 to 00:57 UTC, 8 cores), which runs `signoff run
-signoff/transconductor.toml` and `signoff run signoff/solway.toml` over the corners tt (tt,
-1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs) and fast
-(ff, 1.32 V, 85 C, bcs). Each figure is from the **extracted** transconductor in all twelve
-instances with the other blocks' schematics (signoff words that "met on the schematic", since
-not every block is drawn). In that run the planted circuit fault gave an error instead of a
-failed row (it patched the schematic alone, which no longer reaches the simulation), so the
-fault was replaced (notes/failures.md) and CI ran again on commit 9bedb77 (01:22 to 02:08 UTC):
-rc 0, the transconductor's configuration SIGNOFF PASS, the filter's SIGNOFF OPEN with every
-failed row on the pending list, both planted faults caught, and every row's values equal to
-those below.
+clone of commit 7c22b70 with an empty HOME (on 2026-12-25, 07:54 to 08:42 UTC, 8 cores), which
+runs the measurement scripts' tests (263 passed), `signoff run signoff/transconductor.toml` and
+`signoff run signoff/solway.toml` over the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
+-20 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs) and fast (ff, 1.32 V, 85 C, bcs): rc 0,
+both SIGNOFF PASS, wall time 47 min 45 s. Each figure is from the **extracted** transconductor
+in all twelve instances with the other blocks' schematics, or from the **model** where a line
+says so. The figures of the sections on headroom, current and test mode were first recorded
+from the CI run of 0fadb0c; this run gave the same values.
 
 ### Rows of the specification
 
@@ -84,12 +91,12 @@ those below.
 | loops_pm: phase margin of the bias servo and every other loop, worst | at least 50 | deg | 61.69 to 98.6 (11) | 58.37 to 131.4 (11) | 62.72 to 104.4 (11) | 62.28 to 108.6 (11) | met on the schematic |
 | gm_peaking: transconductance peaking, regulated-cascode loops | at most 1 | dB | 0 | 0 | 0 | 0 | met on the schematic |
 | startup: power-up to operating point, no .op | at most 20 | us | 7.85 | 10.11 | 14.65 | 6.03 | met on the schematic |
-| model_fc: model cutoff against the transistors | at most 3 |  | - | - | - | - | not measured |
-| logic_bench: self-checking bench around the model, failed checks | at most 0 |  | - | - | - | - | not measured |
-| logic_reset: unknown output bits after reset, Icarus | at most 0 |  | - | - | - | - | not measured |
-| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 |  | - | - | - | - | not measured |
-| flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 |  | - | - | - | - | not measured |
-| flow_clean: routing DRC and antenna violations | at most 0 |  | - | - | - | - | not measured |
+| model_fc: model cutoff against the transistors | at most 3 | % | 0.3801 | 0.8599 | 0.7546 | 0.3477 | met on the schematic |
+| logic_bench: self-checking bench around the model, failed checks | at most 0 |  | 0 | - | - | - | met |
+| logic_reset: unknown output bits after reset, Icarus | at most 0 |  | 0 | - | - | - | met |
+| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 | ns | 23.25 | - | - | - | met |
+| flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 | ns | 0.1143 | - | - | - | met |
+| flow_clean: routing DRC and antenna violations | at most 0 |  | 0 | - | - | - | met |
 | fc_untrimmed: -3 dB cutoff at the middle trim code (untrimmed spread) | no limit | MHz | 4.369 | 3.568 | 3.626 | 5.323 | measured on the schematic (stretch) |
 | noise: output noise 0.1 to 4.3 MHz, from .noise | at most 150 | uVrms | 438.2 | 330.7 | 404.7 | 460.2 | missed on the schematic (stretch) |
 | thd_stretch: THD, 300 mVpp differential, 1 MHz | at most 0.5 | % | 0.4367 | 0.5534 | 0.7013 | 0.527 | missed on the schematic (stretch) |
@@ -101,8 +108,8 @@ those below.
 | startup_temp: power-up to operating point at tt, -20 C and 85 C, no .op | at most 20 | us | 7.247 to 9.122 (2) | - | - | - | met on the schematic |
 <!-- end of generated table -->
 
-A cell "-" means that the row is not run at that corner (power, function_tt, mc, startup_temp)
-or has no bench yet.
+A cell "-" means that the row is not run at that corner (power, function_tt, mc, startup_temp,
+and the logic and flow rows, which are judged once).
 
 Loops, the same run: the regulated-cascode loops give 61.7 / 58.4 / 62.7 / 62.3 deg at 35.9 /
 36.3 / 25.8 / 36.1 MHz (tt / slow / slow_hot / fast); the local common-mode loops 95.0 / 91.9 /
@@ -221,6 +228,9 @@ substrate tie (farthest 14.17 um) and the space beside wide lines.
 
 ![layout of the transconductor](docs/transconductor_layout.png)
 
+The picture is drawn by `make layout-plot` from the layout of commit 7c22b70 (the shared
+integrator's MIM at 23 um).
+
 signoff/transconductor.toml, the same CI run: DRC 0 errors (the kit's deck), LVS match, C-only
 extraction with 397.5 fF of wiring capacitance in all; gm_peaking 0 dB at all four corners on the
 extracted cell alone (the gm bench with its bias lines at bias_gen's levels for the corner from
@@ -235,39 +245,122 @@ Wiring capacitance of the extracted cell on its main nets (fF, all of each net's
 
 The schematic's fingers follow the drawing (ng), and it carries no estimated wire loads.
 
+### The real-number model
+
+model/solway_model.sv reads like the ladder's equations: five node equations
+C_k dV_k/dt = (sum of G V of the node's transconductors) - g_k V_k, each transconductor
+i = G (u + vos - tau du/dt) - g3 u^3, the buffer's gain with one pole, neg_gm's measured current
+against voltage and the comparator's trip points, integrated by fourth-order Runge-Kutta at
+100 ps. It reads every figure from a parameter file. The model bench (scripts/model.py, one run
+a corner) searches the trim code as the trim bench does, then runs the blocks one by one on
+bias_gen's rails at the corner and code (benches/model_blocks.sp.in): the transconductor's
+two-port admittances at 4.3 MHz, plain and behind a mux, with as many cells on the rails as the
+filter has (vc1 droops under them); its DC transfer for g3 and vos; the input admittances of
+neg_gm, the comparator and the buffer; the buffer's gain; every capacitor that solway_core puts
+on each node. Each node's C and g are the sum over what the netlist puts on it, and the bench
+fails if the netlist's ladder is not the model's. The model's cutoff comes from sine tones
+(benches/model_tone_tb.sv, Verilator), the transistors' from the whole filter's AC at the same
+code. The same CI run:
+
+| figure | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| code | 15 | 25 | 25 | 7 |
+| fc, transistors (extracted), MHz | 4.2606 | 4.2422 | 4.3298 | 4.2282 |
+| fc, model, MHz | 4.2768 | 4.2787 | 4.3624 | 4.2430 |
+| model_fc: the difference, % (at most 3) | 0.38 | 0.86 | 0.75 | 0.35 |
+| attenuation at 8.6 MHz, transistors; model, dB | 29.33; 29.18 | 29.64; 29.51 | 29.22; 28.84 | 29.17; 29.03 |
+| G at 4.3 MHz, uS; excess phase, deg | 51.53; 1.12 | 56.43; 0.60 | 56.05; 1.83 | 46.82; 1.08 |
+| output conductance of one cell, uS | 2.08 | 1.43 | 2.07 | 2.35 |
+| node capacitance C1 / C2 / C3, fF | 1254 / 3102 / 3812 | 1356 / 3383 / 4163 | 1344 / 3387 / 4167 | 1157 / 2812 / 3451 |
+| buffer gain; pole, MHz | 0.969; 94.4 | 0.960; 81.4 | 0.964; 67.8 | 0.973; 110.2 |
+
+The model's tests (tests/test_model.py) run it on an ideal Butterworth ladder (cutoff 4.3 MHz
+within 0.2 %, gain one half), against a linear solution with excess phase and loss (within
+0.1 %) and over the trim. model/solway_model_tt.params, the parameter file of the logic bench
+and the records, is written by `make model-params` (the model bench at tt) and committed with
+that target as its generator.
+
+### Logic: bench, reset test and flow
+
+The counter needs nothing around it: tm_en already passes a two-flop synchroniser, and the
+trim pins are static. benches/logic_tb.sv runs rtl/tm_counter.sv on the model's comparator (the
+counter's tm_sw closing the model's switches) and checks, 38 checks in all (logic bench, the
+same run: 0 failed): valid low through each wait and window and high after it; code = 32 x
+f_osc +-1 at codes 0, 8, 16, 24 and 31 (f_osc from the model's own edges: 93 to 180 counts);
+code 0 with valid for a dead oscillator after a live one (a second model whose neg_gm gives
+no current); 4095 for a 200 MHz osc; everything cleared while tm_en is low, and a second
+measurement with its own code; a reset in the middle of the window clears the outputs and a
+whole measurement follows. The reset test (benches/tm_counter_reset_tb.sv in Icarus) counts
+the unknown output bits at 15 instants during and after two resets, with osc and tm_en
+unknown: 0.
+
+flow/flow.py runs the kit's stock ORFS flow on the counter (platform ihp-sg13g2, CORNERS = slow
+fast, osc a clock of 50 ns, clk_ref of 125 ns, the crossings bounded both ways, 5 % derate in
+flow/tm_counter.sdc), then OpenSTA on 6_final.odb at each Liberty corner with the routed SPEF
+scaled by 1.11 (slow) and 0.89 (fast): worst setup slack 23.25 / 24.28 ns and hold slack
+0.348 / 0.114 ns (slow / fast), 0 routing DRC and antenna violations, 216 cells, under a minute.
+The flow's `make lvs` is not used.
+
+### Records on the model
+
+`make records` (outside CI, about 3 minutes; PARAMS= another parameter file) writes
+build/records/ from model/solway_model_tt.params (tt, code 15). Run on commit 7c22b70:
+
+| input, mVpp at 1 MHz | 100 | 200 | 300 | 450 | 600 | 800 | 1000 | 1200 |
+|---|---|---|---|---|---|---|---|---|
+| THD, %, model | 0.044 | 0.177 | 0.400 | 0.911 | 1.65 | 3.02 | 4.93 | 7.56 |
+
+The model's THD meets 1.5 % up to about 550 mVpp; above about 600 mVpp its cubic term no longer
+describes the cell. Over the trim range the model's cutoff runs from 2.953 MHz (code 0) to
+5.871 MHz (code 31) and its attenuation at 8.6 MHz from 43.3 to 16.8 dB, the other parameters
+held at code 15. The counter's code runs from 93 to 180, and code / (32 fc) falls from 0.984
+to 0.958 (least 0.955 at code 30): the cells' excess delay is a larger phase at a higher fc, so
+a tester using the whole range should fit the ratio against the code.
+
+### Planted faults
+
+All four were caught in the CI run (signoff's faults check, 3 of 3 in the filter's
+configuration, 1 of 1 in the cell's):
+
+| fault | patch | caught by |
+|---|---|---|
+| the cascode loops' compensation MIMs on X (schematic and layout) | tests/faults/cascode_mim_on_x.patch | gm_peaking |
+| node 2's MIM halves 2.819 um square for 28.19 um | tests/faults/n2_mim_decimal_slip.patch | atten_8m6 (12.2 dB at tt, code 19) |
+| the osc-domain count cleared synchronously | tests/faults/osc_count_cleared_synchronously.patch | logic_bench (dead oscillator reads 136) |
+| the vc1-side gates crossed in the layout's device table | tests/faults/quad_gates_crossed.patch | LVS of the cell's configuration |
+
+The node 2 slip moves the model with the circuit: the model bench on a patched copy at tt
+(`signoff sim signoff/solway.toml model --corner tt` in that copy) gives node2_c_ff 734 fF
+against 3102, model_atten_db 11.99 against 29.18 dB, and still fc_err_pct 0.84 %.
+
 ### Time of each bench (R10)
 
-Minutes a run in the CI run of 9bedb77, from the first to the last file written in each run
+Minutes a run in the CI run of 7c22b70, from the first to the last file written in each run
 folder (eight runs side by side); mc is the sum over its 30 samples:
 
 | bench | tt | slow | slow_hot | fast | plan |
 |---|---|---|---|---|---|
-| testmode | 25.2 | 24.5 | 22.1 | 24.8 | 12 |
-| cmfb | 9.5 | 8.5 | 8.2 | 14.8 | 2 |
-| loops | 5.6 | 5.8 | 5.2 | 5.7 | 2 |
-| trim | 5.9 | 7.8 | 7.4 | 6.9 | 4 |
-| func | 6.7 | 8.0 | 6.8 | 6.3 | 5 |
-| gm (filter's configuration; drawn cell's) | 1.3; 0.9 | 1.2; 2.3 | 0.8; 0.9 | 1.7; 0.5 | 1 |
-| startup (and startup_temp at tt: 2.5, 2.3) | 2.4 | 2.7 | 2.6 | 2.5 | 3 |
-| noise | 0.3 | 1.7 | 0.3 | 0.2 | 1 |
-| power | 0.6 | - | - | - | 2 |
-| mc (30 samples at slow) | | 75.7 core-minutes in all, up to 2.9 a sample | | | 1 a sample |
+| testmode | 18.2 | 17.4 | 16.0 | 17.5 | 12 |
+| trim | 4.5 | 5.5 | 5.4 | 5.1 | 4 |
+| model | 2.7 | 5.0 | 3.9 | 3.3 | 5 |
+| mc (30 samples at slow) | | 58.2 core-minutes in all | | | 1 a sample |
+| logic; flow | 0.2; 0.9 | - | - | - | |
 
-The whole CI took 45 min 31 s against 30, with both configurations. The slow corner no longer
-stands out (its operating points now start from the power-up state); the extracted cell
-does: it has 110 devices (fingers and dummies) against the schematic's 54, so every
-whole-filter simulation costs about 1.7 times as much as on the schematic.
+Summed over every run folder of signoff/solway.toml's rows: 246 core-minutes (cmfb 27.9, func
+19.1, loops 17.9, startup 10.7, gm 4.2, noise 2.0, power 0.4 besides the above); its faults took
+686 s of wall time and the cell's configuration 114 s. The whole CI took 47 min 45 s with
+both configurations, against the aim of 30 minutes.
 
 ### What is open
 
-Everything unmet stands in [signoff/pending](signoff/pending) with its reason. In short: the
-real-number model, the logic's bench and flow, and their planted faults are not built yet; the
+[signoff/pending](signoff/pending) holds one item beyond the configuration's rows: the
 alternating common-mode mode has 46.8 deg at ff with wcs passives (a crossing, outside CI).
-Beyond the rows: the CI takes 46 minutes and the testmode bench 22-25 minutes a corner; the
-vc1-side devices leave triode by 7 mV at the input's peak at slow and slow_hot; the test-mode
-oscillation sits 3.2 % under fc at three corners (met, but not within R18's 2 %); output noise
-(stretch, 331-460 uVrms against 150) and THD at slow, slow_hot and fast (stretch, against
-0.5 %) miss. doc/design_review.rst gives the state of each review finding.
+Beyond the rows: CI takes 48 minutes against 30 (the testmode bench 16-18 minutes a corner);
+the vc1-side devices leave triode by 7 mV at the input's peak at slow and slow_hot in the gm
+bench, more in the whole filter (R23); the test-mode oscillation sits 3.2 % under fc at three
+corners (met, but not within R18's 2 %); output noise (stretch, 331-460 uVrms against 150) and
+THD at slow, slow_hot and fast (stretch, against 0.5 %) miss. The blocks other than the
+transconductor are not drawn. doc/design_review.rst gives the state of each review finding.
 
 ## Pins
 
@@ -289,8 +382,9 @@ solway_filter (top/solway_filter.spice) and the counter (rtl/tm_counter.sv):
 ## Using it
 
 Tools (not installed by the project; CI stops with a message if one is missing): ngspice 45
-with XSPICE and d_cosim, Verilator, python3 with venv, make, patch, KLayout, Magic and netgen
-(signoff's DRC, extraction and LVS), the IHP SG13G2 kit under
+with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenROAD with Yosys and
+OpenROAD-flow-scripts (its ihp-sg13g2 platform under `$FLOW_HOME`), python3 with venv, make,
+patch, KLayout, Magic and netgen (signoff's DRC, extraction and LVS), the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`, and **`signoff`**, the sign-off command this project needs (read
 `signoff help`). The pinned Python packages of the measurement scripts (requirements.txt)
 are installed into build/venv by `make venv`.
@@ -303,6 +397,14 @@ are installed into build/venv by `make venv`.
                                   `signoff run signoff/transconductor.toml` and
                                   `signoff run signoff/solway.toml`, then signoff/pending
     make sim BENCH=gm CORNER=slow one bench at one corner while designing (extracted cell)
+    make model                    build the model's benches (Verilator): tones, the logic
+                                  bench, the count over the trim range
+    make model-params             the model bench at tt, its parameters into
+                                  model/solway_model_tt.params
+    make records                  the model's records: THD against level, the trim range, the
+                                  count (build/records)
+    make plots SPEC=DIR           docs/*.png from a signoff run's spec folder and the records
+    make layout-plot              docs/transconductor_layout.png from the current layout
     bash .ci/run                  CI: checks the tools, installs the Python packages, make test,
                                   and prints its own wall time
 
@@ -311,9 +413,11 @@ that failed stands in signoff/pending with its reason.
 
 Layout of the repository: cells/ (one leaf block a file), top/ (the levels above), layout/
 (the transconductor's drawing script, its two rule measures and the plot), rtl/ (the
-counter and its one-vector d_cosim wrapper), benches/ (ngspice decks), scripts/ (command
+counter and its one-vector d_cosim wrapper), model/ (the real-number model and its parameters
+at tt), flow/ (the counter's OpenROAD flow), benches/ (ngspice decks and the SystemVerilog
+benches of the model and the counter), scripts/ (command
 benches and measurement code), tests/ (their short tests; tests/cases/ holds the inputs
-written for them, tests/faults/ the planted faults), mk/ (the logic, layout and crossings
-targets), signoff/ (the two configurations, the locked limits' copies and the pending list), notes/failures.md (design
+written for them, tests/faults/ the planted faults), mk/ (the logic, model, layout and crossings
+targets), signoff/ (the two configurations, the locked limits' copies and the pending list), docs/ (the datasheet and its plots), notes/failures.md (design
 failures: symptom, cause, fix), doc/design_review.rst (every review finding, its fix and the
 check that covers it).

@@ -1014,3 +1014,53 @@ ngspice 45 and the kit's models at the corner named.
   lighter gates with pre_layout=0).
 - Fix: not made. Larger lead MIMs would raise the ratio and lower the alternating common-mode
   margin (the lead MIMs' common-mode injection is part of it), so both need one more pass.
+
+## Real-number model, logic bench and planted faults
+
+Figures from `signoff sim signoff/solway.toml model --corner C` runs (extracted transconductor)
+and scratch runs of the model's tone bench named below.
+
+### Model cutoff 1.8 % high at slow: the block runs' rails lightly loaded
+- Symptom: with the block deck holding bias_gen, the replica and two transconductors, the
+  model's cutoff at slow (code 25) was 4.317 MHz against the trim bench's 4.242 MHz (+1.76 %);
+  0.7 to 0.8 % at tt, slow_hot and fast.
+- Cause: vc1 sat at 857.7 mV in the block deck against about 826 mV in the whole filter, whose
+  vc1 regulator carries twelve cells (R23). With nine more cells on the rails (a scratch copy of
+  the deck) vc1 fell to 824.8 mV, G from 56.30 to 54.73 uS and the cell's excess delay from
+  0.74 to 0.37 ns.
+- Fix: the block deck puts as many transconductors on the rails as the ladder holds (inputs at
+  vcm, outputs held). fc_err_pct then 0.38 / 0.86 / 0.76 / 0.35 % (tt / slow / slow_hot / fast).
+
+### Block deck: every operating point at slow through the transient op
+- Symptom: the block deck at slow took 3.5 min; each op and each AC (which solves its own op)
+  failed gmin and source stepping and fell back to ngspice's transient op, and the test-mode op
+  after `alter` of the select lines failed the same way at tt.
+- Cause: as in the gm bench, ngspice's stepping does not reach bias_gen's point at slow, and a
+  change of mode restarts it from the last point.
+- Fix: one plain op in normal mode writes its state; the normal and test-mode runs start from
+  its .nodeset lines (neg_gm's and the mux's nodes left free in test mode), two decks.
+
+### ngspice `ac lin 2 F1 F2` gives one point
+- Symptom: the block deck's files held the 100 kHz row only.
+- Fix: `ac lin 3 100k 4.3meg`; the parameters take the last row, and a sweep that does not end
+  at 4.3 MHz fails.
+
+### Model tone bench: THD floor of 0.01 % and a lost 8.6 MHz point
+- Symptom: with g3 = 0 the tone bench gave THD up to 1.4e-2 % at 3.05 MHz; the model bench
+  stopped with "8.6e+06 Hz lies outside the sweep".
+- Cause: the bench sampled the model's output steps at another rate, so the two beat; rounding
+  each tone's period to whole model steps moved 8.6 MHz to 8.598 MHz, the sweep's last point.
+- Fix: the bench samples half a step after each of the model's updates over whole periods of
+  whole steps (floor 1e-7 %), and the grid ends at 8.3 and 8.9 MHz around 8.6 MHz.
+
+### Planted circuit fault: three slips dropped before the MIM slip
+- bias_gen's reference resistor a tenth long, and the vbp diode a fifth wide: the power row
+  failed (8.36 and 6.98 mW at tt) but the filter lost its operating point (trim search at code
+  16: node 1 at 0.159 V against vcm 0.271 V), so the model bench had nothing to show.
+- out_buffer's current sources ten times wide: power fell to 2.17 mW (9.3 uA in the buffer);
+  no row failed.
+- The lead MIMs from the inputs to the outputs: layout/transconductor.py cannot place them
+  ("MIM CXa cannot sit over its inp spine").
+- Kept: node 2's MIM halves 2.819 um square for 28.19 um. At tt the trim bench gives code 19,
+  fc 4.322 MHz and atten_db 12.21 (row atten_8m6 missed); the model bench on the patched copy
+  gives node2_c_ff 734 against 3102, model_atten_db 11.99 against 29.18, fc_err_pct 0.84.
