@@ -54,7 +54,8 @@ LADDER = sorted([(0, 1, +1, True), (1, 1, -1, True), (2, 1, -1, False),
 # where the test path and the buffer sit
 OTHERS = {"neg_gm": 1, "test_comparator": 1, "out_buffer": 5}
 
-NORMAL = """
+# the operating point that check_op judges, first in either mode
+OP_LINES = """
 .control
 set num_threads=1
 set wr_singlescale
@@ -67,7 +68,9 @@ let vcm_v = v(vcm)
 let aocm_v = (v(aop) + v(aon)) / 2
 let mocm_v = (v(mop) + v(mon)) / 2
 print vc1_v vc2_v vcm_v aocm_v mocm_v
-* input side: transadmittances and input admittances, outputs held
+"""
+
+NORMAL = OP_LINES + """* input side: transadmittances and input admittances, outputs held
 ac lin 3 100k {ref}
 let y21a = i(vash)
 let y11a = (i(ean) - i(eap)) / 2
@@ -101,20 +104,7 @@ wrdata {out}_dc_cmp_down.txt cmpd
 .endc
 """
 
-TEST = """
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option noinit
-op
-let vc1_v = v(vc1)
-let vc2_v = v(vc2)
-let vcm_v = v(vcm)
-let aocm_v = (v(aop) + v(aon)) / 2
-let mocm_v = (v(mop) + v(mon)) / 2
-print vc1_v vc2_v vcm_v aocm_v mocm_v
-ac lin 3 100k {ref}
+TEST = OP_LINES + """ac lin 3 100k {ref}
 let ymt = (i(emn) - i(emp)) / 2
 let ynegt = (i(enn) - i(enp)) / 2
 wrdata {out}_test.txt ymt ynegt

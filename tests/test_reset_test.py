@@ -1,8 +1,10 @@
 """Tests of scripts/reset_test.py (Icarus): the real counter leaves no unknown output bit during
-or after reset, a copy whose code register lacks its reset (tests/cases/reset/, a deliberate
-bug) is caught, and a missing source, a bench that stops early or a garbled figure fails."""
+or after reset, a copy whose code register lacks its reset (tests/cases/reset/no_code_reset.patch,
+a deliberate bug applied to a copy) is caught, and a missing source, a bench that stops early or a garbled figure fails."""
 
 import os
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -12,7 +14,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import reset_test  # noqa: E402
 
-BROKEN = os.path.join(HERE, "cases", "reset", "tm_counter_no_code_reset.sv")
+PATCH = os.path.join(HERE, "cases", "reset", "no_code_reset.patch")
 
 
 def test_real_rtl_has_no_unknowns(tmp_path):
@@ -20,9 +22,14 @@ def test_real_rtl_has_no_unknowns(tmp_path):
 
 
 def test_code_without_reset_is_caught(tmp_path):
-    with open(BROKEN) as stream:
-        assert "DELIBERATE TEST BUG" in stream.readline()
-    assert reset_test.reset_unknowns(str(tmp_path), rtl=BROKEN) > 0
+    with open(PATCH) as stream:
+        assert stream.readline().startswith("Deliberate test bug")
+    os.makedirs(tmp_path / "copy" / "rtl")
+    shutil.copy(reset_test.RTL, tmp_path / "copy" / "rtl")
+    done = subprocess.run(["patch", "-p1", "-i", PATCH], cwd=tmp_path / "copy", capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    broken = str(tmp_path / "copy" / "rtl" / "tm_counter.sv")
+    assert reset_test.reset_unknowns(str(tmp_path / "run"), rtl=broken) > 0
 
 
 def test_missing_source_fails(tmp_path):
