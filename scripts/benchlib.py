@@ -323,6 +323,17 @@ def live_run(bench, name, make_deck, judge, plain_first=False):
     return second()
 
 
+def built(path, sources, target):
+    """path, a build product, if it exists and no source is newer than it; else BenchError
+    naming the make target that builds it."""
+    if not os.path.isfile(path):
+        raise BenchError(f"no {os.path.basename(path)} at {path}: run `make {target}`")
+    stale = [source for source in sources if os.path.getmtime(source) > os.path.getmtime(path)]
+    if stale:
+        raise BenchError(f"{path} is older than {', '.join(stale)}: run `make {target}`")
+    return path
+
+
 def main(body):
     """Run a bench's body; any BenchError becomes a message on stderr and exit code 1."""
     try:

@@ -27,12 +27,7 @@ PARAMS = os.path.join(benchlib.ROOT, "model", "solway_model_tt.params")
 
 def bench_binary():
     """The logic bench, built from the present sources (make model)."""
-    if not os.path.isfile(BENCH_BIN):
-        raise BenchError(f"no logic bench at {BENCH_BIN}: run `make model`")
-    stale = [path for path in SOURCES if os.path.getmtime(path) > os.path.getmtime(BENCH_BIN)]
-    if stale:
-        raise BenchError(f"{BENCH_BIN} is older than {', '.join(stale)}: run `make model`")
-    return BENCH_BIN
+    return benchlib.built(BENCH_BIN, SOURCES, "model")
 
 
 def dead_copy(text):

@@ -431,13 +431,7 @@ def write_params(path, params, code, header):
 
 def tone_library():
     """The model's tone bench, built from the present sources (make model)."""
-    if not os.path.isfile(TONE_BIN):
-        raise BenchError(f"no model bench at {TONE_BIN}: run `make model`")
-    built = os.path.getmtime(TONE_BIN)
-    stale = [path for path in MODEL_SRC if os.path.getmtime(path) > built]
-    if stale:
-        raise BenchError(f"{TONE_BIN} is older than {', '.join(stale)}: run `make model`")
-    return TONE_BIN
+    return benchlib.built(TONE_BIN, MODEL_SRC, "model")
 
 
 def tone_grid():

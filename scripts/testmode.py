@@ -47,13 +47,7 @@ PLACEHOLDER = benchlib.PLACEHOLDER
 
 def logic_library():
     """The counter's d_cosim library, built from the present sources (make logic)."""
-    if not os.path.isfile(LOGIC_SO):
-        raise BenchError(f"no counter library at {LOGIC_SO}: run `make logic`")
-    built = os.path.getmtime(LOGIC_SO)
-    stale = [path for path in LOGIC_SRC if os.path.getmtime(path) > built]
-    if stale:
-        raise BenchError(f"{LOGIC_SO} is older than {', '.join(stale)}: run `make logic`")
-    return LOGIC_SO
+    return benchlib.built(LOGIC_SO, LOGIC_SRC, "logic")
 
 
 def template(name):

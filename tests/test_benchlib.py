@@ -257,3 +257,24 @@ def test_harness_missing_or_foreign_fails(tmp_path):
     other.write_text("* a harness of some other circuit\nvsup vdd 0 1.2\n")
     with pytest.raises(benchlib.BenchError):
         benchlib.harness(str(other))
+
+
+def test_built_product_newer_than_its_sources(tmp_path):
+    source, product = tmp_path / "a.sv", tmp_path / "a.bin"
+    source.write_text("x")
+    product.write_text("y")
+    os.utime(source, (100, 100))
+    os.utime(product, (200, 200))
+    assert benchlib.built(str(product), [str(source)], "model") == str(product)
+
+
+@pytest.mark.parametrize("missing", [True, False])
+def test_built_missing_or_stale_fails(tmp_path, missing):
+    source, product = tmp_path / "a.sv", tmp_path / "a.bin"
+    source.write_text("x")
+    if not missing:
+        product.write_text("y")
+        os.utime(product, (100, 100))
+        os.utime(source, (200, 200))
+    with pytest.raises(benchlib.BenchError, match="make model"):
+        benchlib.built(str(product), [str(source)], "model")
