@@ -19,26 +19,22 @@ VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -
 .PHONY: model
 model: $(MODEL_TONE) $(LOGIC_TB) $(MODEL_COUNT)
 
+# $(call verilate,FOLDER,TOP): the rule's .sv prerequisites into the rule's target
+define verilate
+rm -rf $(MODEL_DIR)/$(1) && mkdir -p $(MODEL_DIR)
+verilator $(VERILATOR_FLAGS) --top-module $(2) --Mdir $(MODEL_DIR)/$(1) -o $(notdir $@) \
+    $(filter %.sv,$^) > $@.log 2>&1 || { cat $@.log; exit 1; }
+mv $(MODEL_DIR)/$(1)/$(notdir $@) $@
+endef
+
 $(MODEL_TONE): $(MODEL_SV) benches/model_tone_tb.sv mk/model.mk
-	rm -rf $(MODEL_DIR)/tone && mkdir -p $(MODEL_DIR)
-	verilator $(VERILATOR_FLAGS) --top-module model_tone_tb --Mdir $(MODEL_DIR)/tone -o model_tone \
-	    $(MODEL_SV) benches/model_tone_tb.sv > $(MODEL_DIR)/model_tone.log 2>&1 \
-	    || { cat $(MODEL_DIR)/model_tone.log; exit 1; }
-	mv $(MODEL_DIR)/tone/model_tone $@
+	$(call verilate,tone,model_tone_tb)
 
 $(LOGIC_TB): $(MODEL_SV) rtl/tm_counter.sv benches/logic_tb.sv mk/model.mk
-	rm -rf $(MODEL_DIR)/logic && mkdir -p $(MODEL_DIR)
-	verilator $(VERILATOR_FLAGS) --top-module logic_tb --Mdir $(MODEL_DIR)/logic -o logic_tb \
-	    $(MODEL_SV) rtl/tm_counter.sv benches/logic_tb.sv > $(MODEL_DIR)/logic_tb.log 2>&1 \
-	    || { cat $(MODEL_DIR)/logic_tb.log; exit 1; }
-	mv $(MODEL_DIR)/logic/logic_tb $@
+	$(call verilate,logic,logic_tb)
 
 $(MODEL_COUNT): $(MODEL_SV) rtl/tm_counter.sv benches/model_count_tb.sv mk/model.mk
-	rm -rf $(MODEL_DIR)/count && mkdir -p $(MODEL_DIR)
-	verilator $(VERILATOR_FLAGS) --top-module model_count_tb --Mdir $(MODEL_DIR)/count -o model_count \
-	    $(MODEL_SV) rtl/tm_counter.sv benches/model_count_tb.sv > $(MODEL_DIR)/model_count.log 2>&1 \
-	    || { cat $(MODEL_DIR)/model_count.log; exit 1; }
-	mv $(MODEL_DIR)/count/model_count $@
+	$(call verilate,count,model_count_tb)
 
 .PHONY: model-params
 model-params: venv logic layout model

@@ -64,6 +64,14 @@ def table(path, columns):
     return data
 
 
+def save(fig, ax, path, minor=False):
+    ax.grid(True, which="both" if minor else "major", lw=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
 def response(spec, out):
     fig, ax = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -77,11 +85,7 @@ def response(spec, out):
     ax.plot([8.6], [-27], "kv")
     ax.set(xlabel="frequency, MHz", ylabel="gain relative to 100 kHz, dB", ylim=(-45, 3),
            title="Response after trim (trim bench, extracted transconductor)")
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "response.png"), dpi=100)
-    plt.close(fig)
+    save(fig, ax, os.path.join(out, "response.png"), minor=True)
 
 
 def trim_k(spec, out):
@@ -93,11 +97,7 @@ def trim_k(spec, out):
         ax.plot([0, 31], [need(found, "k0", f"loops at {corner}"), need(found, "k31", f"loops at {corner}")], "o",
                 mfc="none", label=f"k(0), k(31) at {corner} (loops bench)")
     ax.set(xlabel="trim code", ylabel="k = G(code) / G(16)", title="Trim: k against code")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "trim_k.png"), dpi=100)
-    plt.close(fig)
+    save(fig, ax, os.path.join(out, "trim_k.png"))
 
 
 def thd_level(spec, records, out):
@@ -110,11 +110,7 @@ def thd_level(spec, records, out):
                     label=f"{corner} (trim bench, transistors)")
     ax.axhline(1.5, color="0.6", lw=0.8)
     ax.set(xlabel="input, mVpp differential, 1 MHz", ylabel="THD, %", title="THD against level")
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "thd_level.png"), dpi=100)
-    plt.close(fig)
+    save(fig, ax, os.path.join(out, "thd_level.png"), minor=True)
 
 
 def code_fc(spec, records, out):
@@ -127,11 +123,7 @@ def code_fc(spec, records, out):
         ax.plot([need(found, "fc_mhz", f"testmode at {corner}")], [need(found, "code", f"testmode at {corner}")], "o",
                 mfc="none", label=f"{corner} (testmode bench, transistors)")
     ax.set(xlabel="fc, MHz", ylabel="code", title="Test mode: code against fc")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "code_fc.png"), dpi=100)
-    plt.close(fig)
+    save(fig, ax, os.path.join(out, "code_fc.png"))
 
 
 def main(argv):
