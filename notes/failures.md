@@ -1064,3 +1064,16 @@ and scratch runs of the model's tone bench named below.
 - Kept: node 2's MIM halves 2.819 um square for 28.19 um. At tt the trim bench gives code 19,
   fc 4.322 MHz and atten_db 12.21 (row atten_8m6 missed); the model bench on the patched copy
   gives node2_c_ff 734 against 3102, model_atten_db 11.99 against 29.18, fc_err_pct 0.84.
+
+### Counter flow: ABC given a variable's name as its clock period
+- Symptom: the first flow runs of the counter failed in synthesis; ABC was handed the text
+  `$clk_ref_period` as its delay target.
+- Cause: the platform reads ABC's period from the SDC by a text match, and flow/tm_counter.sdc
+  gives its periods through Tcl variables.
+- Fix: ABC_CLOCK_PERIOD_IN_PS = 50000 (osc, the fastest clock) in flow/config.mk.
+
+### Counter flow: one SPEF for both Liberty corners
+- Symptom: the first flow script timed slow and fast on the same nominal SPEF.
+- Cause: the platform has one set of extraction rules.
+- Fix: the SPEF's resistances and capacitances scaled by 1.11 at slow and 0.89 at fast before
+  OpenSTA reads them (flow/flow.py); slack 23.25 / 24.28 ns setup, 0.348 / 0.114 ns hold.
