@@ -16,7 +16,8 @@ Every figure below names its source: **extracted** (the drawn transconductor ext
 twelve instances, the other blocks' schematics), **schematic**, or **model** (the real-number
 model, model/solway_model.sv). Unless a line says otherwise, the run is `bash .ci/run` on a
 clean clone of commit 7c22b70 (2026-12-25, 07:54 to 08:42 UTC, 8 cores), which ran `signoff run
-signoff/solway.toml` and `signoff run signoff/transconductor.toml`; both ended in SIGNOFF PASS.
+signoff/solway.toml` and `signoff run signoff/transconductor.toml`; both ended in SIGNOFF PASS. A
+later CI run on commit b003373 gave every row's values equal.
 
 ## Block diagram
 
