@@ -9,13 +9,21 @@ muxes, neg_gm off, the comparator and the output buffer into its 2 pF loads), at
 trimmed code (the trim bench's search, scripts/trim.py: 27 C and 1.2 V at the corner's process
 and passives, then held), since dVc and the cells' operating points move with the code.
 
-1. Loop gains (loopgain.py, double injection): each cmk is broken in turn inside xdut.xcore,
-   side A the cmo pins (the CMFB amplifiers' outputs and the net's wire load), side B the cmi
-   pins (the gates of the X sinks), with the other four loops closed; and the joint modes, all
-   five broken and driven together, in one sign (same) and in alternating signs (alt). pm_deg
-   is printed for each of the seven, so the row takes the least of single and joint modes;
-   each also as pm_cmK_deg, pm_same_deg, pm_alt_deg with its crossover f_cross_mhz_NAME.
-   A loop or mode whose margin can't be decided fails the bench.
+1. Loop gains (loopgain.py, double injection), one run for all, every probe a short while it
+   is not driven:
+   a. the shared path: each cmk is broken in turn inside xdut.xcore, side A the cmo pins (the
+      CMFB amplifiers' outputs and the net's wire load), side B the cmi pins (the trim sinks'
+      gates), with the other four loops closed; and the joint modes, all five broken and
+      driven together, in one sign (same) and in alternating signs (alt);
+   b. each node's whole loop (sense<k>): side B the sense pairs' gates (XKSp on outp, XKSn on
+      outn) of every transconductor driving the node, side A the output net with all else on
+      it, both halves of every such cell driven alike, so that only the common mode moves and
+      the local path (sense pairs, cml, X sinks, cascodes) is open with the shared one; the
+      other nodes' loops stay closed.
+   pm_deg is printed for each of the twelve, so the row takes the least; each also as
+   pm_NAME_deg with its crossover f_cross_mhz_NAME. A loop or mode whose margin can't be
+   decided fails the bench. Where the rest of the filter is itself unstable with one loop open,
+   T's phase passes -180 deg and the margin prints negative.
 2. Common-mode step on the whole filter: the input common mode steps by +20 mV (1 ns edges,
    through the 100 ohm source resistors) at 1 us; over the next 2 us, for each node the common
    mode's deviation from its final value: cm_step_ring_pct (largest excursion opposite to the
@@ -35,12 +43,15 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
 import loopgain  # noqa: E402
+import loops_cascode  # noqa: E402
+import netlist  # noqa: E402
 import trim  # noqa: E402
 from benchlib import BenchError  # noqa: E402
 from loopgain import Break, LoopError, Mode  # noqa: E402
 
 NODES = [1, 2, 3, 4, 5]
 CORE = "xdut.xcore"
+CORE_FILE = os.path.join(benchlib.ROOT, "top", "solway_core.spice")
 
 STATIC = """
 {trim}
@@ -57,6 +68,64 @@ def on_cmi(element, model, index, nodes):
 BREAKS = [Break(f"cm{k}", CORE, f"cm{k}", on_cmi) for k in NODES]
 MODES = [Mode("same", {f"cm{k}": 1 for k in NODES}),
          Mode("alt", {f"cm{k}": (1 if k % 2 else -1) for k in NODES})]
+
+# side B of a whole-loop break: the sense pairs' gates (XKSp on outp, XKSn on outn), picked by
+# their channels so that every finger of an extracted cell moves
+SENSE = {"outp": loops_cascode.gates("p", [("tp", "vss")]), "outn": loops_cascode.gates("p", [("tn", "vss")])}
+
+
+def drivers(path=CORE_FILE):
+    """{node k: [instance names]} of the transconductors in solway_core whose cmo is cmk."""
+    try:
+        cells, _ = netlist.read(path)
+    except netlist.NetlistError as error:
+        raise BenchError(f"{path}: {error}") from None
+    core = cells.get("solway_core")
+    if core is None:
+        raise BenchError(f"{path} holds no subcircuit solway_core")
+    found = {k: [] for k in NODES}
+    for element in core.elements:
+        if element.model == "transconductor":
+            for k in NODES:
+                if element.nodes[4] == f"cm{k}":
+                    found[k].append(element.name)
+    empty = [k for k in NODES if not found[k]]
+    if empty:
+        raise BenchError(f"{path}: no transconductor drives cm{empty[0]}")
+    return found
+
+
+def sense_breaks(found):
+    """(breaks, modes): each node's whole common-mode loop broken at the sense gates of every cell
+    driving it, both halves driven alike (mode sense<k>)."""
+    breaks, modes = [], []
+    for k in NODES:
+        names = []
+        for inst in found[k]:
+            for side, pick in SENSE.items():
+                name = f"s{k}_{inst[1:]}_{side[-1]}"
+                breaks.append(Break(name, f"{CORE}.{inst}", side, pick, port=True))
+                names.append(name)
+        modes.append(Mode(f"sense{k}", {n: 1 for n in names}))
+    return breaks, modes
+
+
+def check_sense(netlist_path, schematic=loops_cascode.copies.CELL):
+    """Each side's sense gates must carry the schematic's gate width in the simulated cell too (every
+    finger of an extracted device); else BenchError."""
+    try:
+        simulated = netlist.read(netlist_path)[0].get("transconductor")
+        reference = netlist.read(schematic)[0].get("transconductor")
+    except netlist.NetlistError as error:
+        raise BenchError(f"netlist: {error}") from None
+    if simulated is None or reference is None:
+        raise BenchError("no subcircuit transconductor in the netlist or the schematic")
+    for side, pick in SENSE.items():
+        want = loops_cascode.side_b_width(reference, side, pick)
+        got = loops_cascode.side_b_width(simulated, side, pick)
+        if want <= 0 or abs(got - want) > 0.01 * want:
+            raise BenchError(f"sense gates on {side}: {got * 1e6:.3g} um in the simulated cell, "
+                             f"{want * 1e6:.3g} um in the schematic")
 
 
 def power_up(bench):
@@ -150,15 +219,18 @@ def check_working(t, cms, vcm, t_step=1e-6, tolerance=0.1):
 
 def body():
     bench = benchlib.Signoff()
+    check_sense(bench.netlist)
+    sense, whole = sense_breaks(drivers())
     code, tried = trim.search(bench)
     print("searched codes (27 C, 1.2 V): " + ", ".join(f"{c}: {f / 1e6:.4f} MHz" for c, f in sorted(tried.items())))
     try:
-        res = loopgain.analyse(loop_deck(bench, code), BREAKS, bench.dir, label="cmloops", fstart=1e4, fstop=3e9,
-                               points=25, modes=MODES, runner=loopgain.run_ngspice, strict=True)
+        res = loopgain.analyse(loop_deck(bench, code), BREAKS + sense, bench.dir, label="cmloops", fstart=1e4,
+                               fstop=3e9, points=25, modes=MODES + whole, runner=loopgain.run_ngspice, strict=True,
+                               singles=[b.name for b in BREAKS])
     except LoopError as error:
         raise BenchError(str(error)) from None
     ring, settle = step(bench, code)
-    names = [b.name for b in BREAKS] + [m.name for m in MODES]
+    names = [b.name for b in BREAKS] + [m.name for m in MODES + whole]
     print(f"trim_code = {code}")
     for name in names:
         print(f"pm_{name}_deg = {res[name].pm_deg:.2f}")

@@ -53,11 +53,13 @@ the weighted sums of the probe quantities, which is exact for an eigenvector of 
 coupling and a look otherwise.
 
 API
-  Break(name, path, net, load)
+  Break(name, path, net, load, port=False)
       name   a short tag (letters, digits, _), unique in the deck
       path   instance path to the subcircuit holding the net, dot-separated, e.g. "xdut" or
              "xfilt.xcore"; "" for a net at the deck's top level
-      net    the net's name inside that subcircuit (not one of its ports)
+      net    the net's name inside that subcircuit; one of its ports only with port=True,
+             when side A is the port's whole net (its other pins inside and everything
+             outside), joined to the probe by a 0 V source in the probed copy
       load   the pins that move to side B: a list of (element name, node index) with the index
              counted from 0 over the element's nodes (for X instances, the pins before the
              subcircuit name; R C L V I D B: 2 nodes, E G: 4, F H: 2, M: 4, Q: 3), or a
@@ -69,9 +71,12 @@ API
   probe_deck(deck, breaks, base_dir)   the deck text with probed subcircuit copies and the
                                        probes added (no analysis); base_dir resolves .include
   analyse(deck, breaks, workdir, label="loopgain", fstart=1e3, fstop=1e10, points=40,
-          modes=(), runner=run_ngspice) -> {name: LoopResult}
+          modes=(), runner=run_ngspice, singles=True) -> {name: LoopResult}
       deck: a complete deck (title line first) with no .control section and no .end; it is
       written, probed and run in workdir (label.sp, label.log, label_N.txt).
+      singles: True analyses every break alone as well as the modes; False only the modes
+      (for breaks that mean something only together, such as the halves of one common-mode
+      loop); a list of break names, those alone.
       strict=True: a loop whose margin can't be decided raises LoopError (naming the loop);
       strict=False: its LoopResult has pm_deg = f_cross = nan and the reason in .error (for
       loops that are only looked at; a bench never prints such a result as a margin).
@@ -101,6 +106,7 @@ class Break:
     path: str
     net: str
     load: object
+    port: bool = False
 
 
 @dataclass
@@ -280,8 +286,11 @@ class _Library:
 def _split_net(lines, net, load, brk, ports, where):
     """Lines with net split: pins in load renamed to the B end, the rest to the A end."""
     a_end, b_end = f"prb_{brk.name}_a", f"prb_{brk.name}_b"
-    if net in ports:
-        raise LoopError(f"{net} is a port of {where}: break it one level up")
+    on_port = net in {p.lower() for p in ports}
+    if on_port and not brk.port:
+        raise LoopError(f"{net} is a port of {where}: break it one level up, or give port=True")
+    if brk.port and not on_port:
+        raise LoopError(f"break {brk.name}: port=True, but {net} is not a port of {where}")
     listed = set()
     if not callable(load):
         try:
@@ -303,14 +312,19 @@ def _split_net(lines, net, load, brk, ports, where):
                 found.add((name, index))
                 tokens[pos] = b_end
                 b_count += 1
-            else:
+                changed = True
+            elif not on_port:
                 tokens[pos] = a_end
                 a_count += 1
-            changed = True
+                changed = True
         out.append(" ".join(tokens) if changed else line)
     missing = listed - found
     if missing:
         raise LoopError(f"break {brk.name}: pins {sorted(missing)} are not on net {net} in {where}")
+    if on_port:
+        # side A is the port's net itself (its pins here and everything outside)
+        out.append(f"vprb_{brk.name}_port {net} {a_end} dc 0")
+        a_count = 1
     if b_count == 0 or a_count == 0:
         raise LoopError(f"break {brk.name}: net {net} in {where} has {a_count} pins on side A and {b_count} on side B")
     return out, [a_end, b_end]
@@ -488,14 +502,23 @@ def _alter(source, weight):
 
 
 def analyse(deck, breaks, workdir, label="loopgain", fstart=1e3, fstop=1e10, points=40, modes=(),
-            runner=None, base_dir=None, strict=True):
+            runner=None, base_dir=None, strict=True, singles=True):
     """Loop gain and margin of every break (all others closed) and of every mode; see the module doc."""
     if not (0 < fstart < fstop) or points < 5:
         raise LoopError("the sweep needs 0 < fstart < fstop and 5 or more points a decade")
     runner = runner or run_ngspice
     probed = probe_deck(deck, breaks, base_dir or workdir)
     tags = [b.name for b in breaks]
-    loops = [(b.name, {b.name: 1}) for b in breaks]
+    if singles is True or singles is False:
+        alone = tags if singles else []
+    else:
+        alone = list(singles)
+        unknown = [n for n in alone if n not in tags]
+        if unknown:
+            raise LoopError(f"singles names no break {unknown}")
+    loops = [(n, {n: 1}) for n in alone]
+    if not loops and not modes:
+        raise LoopError("no break alone and no mode: nothing to analyse")
     for mode in modes:
         if mode.name in tags or not mode.weights:
             raise LoopError(f"mode {mode.name!r}: empty, or named like a break")

@@ -127,3 +127,35 @@ def test_gm_start_nodeset_needs_the_rails_up(monkeypatch, tmp_path):
     del point["v(vc2)"]
     with pytest.raises(BenchError, match="vc2"):
         gm.start_nodeset(str(tmp_path), "* h", "cells.spice", circuit)
+
+
+# ---------------------------------------------------------------- whole-loop breaks at the sense gates
+
+def test_drivers_of_each_node_in_the_core():
+    found = cmfb.drivers()
+    assert found == {1: ["xg_in", "xg_s", "xg21"], 2: ["xg12", "xg32"], 3: ["xg23", "xg43"],
+                     4: ["xg34", "xg54"], 5: ["xg45", "xg_l"]}
+    breaks, modes = cmfb.sense_breaks(found)
+    assert len(breaks) == 22 and all(b.port for b in breaks)
+    assert [m.name for m in modes] == [f"sense{k}" for k in range(1, 6)]
+    node3 = modes[2].weights
+    assert sorted(node3) == ["s3_g23_n", "s3_g23_p", "s3_g43_n", "s3_g43_p"] and set(node3.values()) == {1}
+    assert {b.net for b in breaks if b.name in node3} == {"outp", "outn"}
+
+
+def test_undriven_node_or_missing_core_fails():
+    with pytest.raises(BenchError, match="cm3"):
+        cmfb.drivers(os.path.join(HERE, "cases", "cmfb", "core_cm3_undriven.spice"))
+    with pytest.raises(BenchError):
+        cmfb.drivers(os.path.join(HERE, "cases", "cmfb", "missing.spice"))
+
+
+def test_sense_gates_picked_by_their_channels():
+    cases = os.path.join(HERE, "cases", "cmfb")
+    reference = os.path.join(cases, "sense_schematic.spice")
+    cmfb.check_sense(os.path.join(cases, "sense_extracted.spice"), reference)
+    cmfb.check_sense(reference, reference)
+    with pytest.raises(BenchError, match="outn"):
+        cmfb.check_sense(os.path.join(cases, "sense_finger_lost.spice"), reference)
+    with pytest.raises(BenchError):
+        cmfb.check_sense(os.path.join(cases, "missing.spice"), reference)

@@ -232,6 +232,23 @@ def test_two_breaks_and_a_mode_in_one_run(tmp_path):
         assert abs(res[name].pm_deg - pm0) < 0.3, name
 
 
+def test_break_on_a_port_net_both_halves_as_one_mode(tmp_path):
+    ngspice_present()
+    breaks = [Break("a", "xl.xs", "n", [("ga", 2), ("rla", 0)], port=True),
+              Break("b", "xl.xs", "n", [("gb", 2), ("rlb", 0)], port=True)]
+    res = loopgain.analyse(case("loop_port.sp"), breaks, str(tmp_path), fstart=10, fstop=1e8, points=50,
+                           modes=[Mode("whole", {"a": 1, "b": 1})], singles=False)
+    assert sorted(res) == ["whole"]
+    pm0, fc0 = expected(one_pole)
+    r = res["whole"]
+    assert abs(r.pm_deg - pm0) < 0.3 and abs(r.f_cross / fc0 - 1) < 0.01
+    assert abs(r.dc_db - 40.0) < 0.05  # half the gain (one half broken alone) would read 34 dB
+    # one half alone: the other half stays closed around it, so its loop gain is a different one
+    alone = loopgain.analyse(case("loop_port.sp"), breaks[:1], str(tmp_path), fstart=10, fstop=1e8, points=50,
+                             strict=False)
+    assert alone["a"].dc_db < 3
+
+
 def test_lenient_mode_keeps_the_reason(tmp_path):
     ngspice_present()
     # swept too high to see the crossover: strict raises, lenient records why
@@ -252,6 +269,12 @@ def test_bad_break_specs(tmp_path):
         loopgain.probe_deck(deck, [Break("n", "xtop.xnone", "n", [("rl", 0)])], CASES)
     with pytest.raises(LoopError, match="port"):
         loopgain.probe_deck(deck, [Break("n", "xtop.xin", "gnd", [("rl", 1)])], CASES)
+    with pytest.raises(LoopError, match="not a port"):
+        loopgain.probe_deck(deck, [Break("n", "xtop.xin", "n", [("rl", 0)], port=True)], CASES)
+    with pytest.raises(LoopError, match="nothing to analyse"):
+        loopgain.analyse(deck, [Break("n", "xtop.xin", "n", [("rl", 0), ("g1", 2)])], str(tmp_path), singles=False)
+    with pytest.raises(LoopError, match="names no break"):
+        loopgain.analyse(deck, [Break("n", "xtop.xin", "n", [("rl", 0), ("g1", 2)])], str(tmp_path), singles=["m"])
     with pytest.raises(LoopError, match="side A"):
         loopgain.probe_deck(deck, [Break("n", "xtop.xin", "n", lambda e, m, i, n: True)], CASES)
     with pytest.raises(LoopError, match="unique"):

@@ -1077,3 +1077,28 @@ and scratch runs of the model's tone bench named below.
 - Cause: the platform has one set of extraction rules.
 - Fix: the SPEF's resistances and capacitances scaled by 1.11 at slow and 0.89 at fast before
   OpenSTA reads them (flow/flow.py); slack 23.25 / 24.28 ns setup, 0.348 / 0.114 ns hold.
+
+## Common-mode loops broken at the sense gates
+
+Figures: the cmfb bench (`signoff sim signoff/solway.toml cmfb --corner C`, extracted cell), or
+scratch decks: that bench's loop deck with the transconductor's schematic swapped in, and a
+one-cell deck biased from bias_gen whose outputs and cmk are held by 1 F, which gives the cell's
+common-mode transfer (its output common-mode current per volt of input common mode).
+
+### Inner nodes' common-mode loops under 50 deg
+- Symptom: with each node's whole loop broken at its cells' sense-pair gates (both halves
+  driven alike, every other loop closed), the cmfb bench at fast (code 7) printed
+  pm_sense3_deg -36.03 at 9.01 MHz, sense2 -43.91, sense4 -42.27, sense1 72.61 and sense5
+  71.83 deg, while the breaks of the shared path gave 95 to 99 deg and the alternating mode
+  60.44 deg (extracted cell as landed). At nodes 2 to 4 the phase of T rose by about 240 deg
+  from 0.4 to 9 MHz: with the node's loop open the rest of the filter was unstable on its own,
+  so T's phase passed -180 deg, and it lay 36 to 44 deg from -180 deg at the crossover.
+- Cause: each cell passes its input common mode on. With its outputs held, one cell's output
+  common-mode current was -72 uS per volt of input common mode at fast (-69 at tt, -54 at
+  slow_hot, schematic) against 93 uS of its own local loop. Of the cell's change the X sinks
+  took 0.50, the output sinks 0.27 and the trim sinks 0.06 (the integrator holds their gate,
+  so they follow d only in part), the local sinks none. Between two neighbours that pass on
+  that much, a node's loop has little phase left at its 9 MHz crossover, and with it open
+  n2 -> n3 -> n2 and n4 -> n3 -> n4 are positive loops stronger than the neighbours' own. The
+  bench broke only the shared path (cmk), which crosses over near 2 MHz with the local one
+  closed, so it never saw this.
