@@ -7,18 +7,24 @@ XM2a x1 inn vc2 vc2 sg13_lv_pmos w=5.4u l=0.5u ng=2
 XM1b x2 inn vc1 vc2 sg13_lv_pmos w=5.4u l=0.5u ng=2
 XM2b x2 inp vc2 vc2 sg13_lv_pmos w=5.4u l=0.5u ng=2
 
-* common-mode replica: the four cell devices at a quarter width, drains joined at y, so
-* its current is a quarter of the cell's common-mode current at any input level
-XR1 y inp vc1 vc2 sg13_lv_pmos w=1.35u l=0.5u ng=2
-XR2 y inn vc2 vc2 sg13_lv_pmos w=1.35u l=0.5u ng=2
-XR3 y inn vc1 vc2 sg13_lv_pmos w=1.35u l=0.5u ng=2
-XR4 y inp vc2 vc2 sg13_lv_pmos w=1.35u l=0.5u ng=2
+* common-mode replica: the four cell devices at 0.27 of their width, drains joined at y, so its
+* current follows the cell's common-mode current at any input level; 8 % above a quarter, so the
+* sinks it sets take most of the common-mode current that the cell's inputs would pass on to the
+* next node (between two such neighbours an inner node's common-mode loop loses its phase), yet
+* not all of it at any corner, so G_s and G_L still damp nodes 1 and 5
+XR1 y inp vc1 vc2 sg13_lv_pmos w=1.46u l=0.5u ng=2
+XR2 y inn vc2 vc2 sg13_lv_pmos w=1.46u l=0.5u ng=2
+XR3 y inn vc1 vc2 sg13_lv_pmos w=1.46u l=0.5u ng=2
+XR4 y inp vc2 vc2 sg13_lv_pmos w=1.46u l=0.5u ng=2
 * replica cascodes on the cell cascodes' gates at their current density hold y at vx
-XYa d g1 y y sg13_lv_pmos w=5u l=0.3u ng=2
-XYb d g2 y y sg13_lv_pmos w=5u l=0.3u ng=2
+XYa d g1 y y sg13_lv_pmos w=5.4u l=0.3u ng=2
+XYb d g2 y y sg13_lv_pmos w=5.4u l=0.3u ng=2
 * mirror input at a low current density: d sits low, so the output sinks stay saturated with
 * the outputs at 0.24 V (slow_hot); L = 1 um keeps d's node fast for the common-mode path
 XD d d vss vss sg13_lv_nmos w=5u l=1u
+* offload near the replica's extra 8 % takes it off d: the sinks' standing current stays a
+* quarter-cell's while their share of a change grows
+XDO d vbn vss vss sg13_lv_nmos w=2u l=1u
 
 * X sinks: about half the cell current (0.9 of d's width: their drains sit higher)
 XSa x1 d vss vss sg13_lv_nmos w=4.5u l=1u

@@ -3,11 +3,11 @@ Design review table
 
 Every failing case found by review in SOLWAY-LADDER: R1 to R11 from the review of the plan
 (three reviewers, by reading, before any circuit), C1 to C4 from the second review of the
-plan, and R12 to R22 from the review of the first whole circuit. Each row gives the case, its
-severity, the fix (or the reason for none) and the bench, row or run that covers it. The
-figures themselves are in README.md (results by corner, with the run that made them); a row
-here says only whether the covering check is met or still open, and open items stand in
-signoff/pending.
+plan, R12 to R22 from the review of the first whole circuit, and C5 from a run of the drawn
+filter. Each row gives the case, its severity, the fix (or the reason for none) and the
+bench, row or run that covers it. The figures themselves are in README.md (results by corner,
+with the run that made them); a row here says only whether the covering check is met or still
+open, and open items stand in signoff/pending.
 
 Severity: *high* means the filter or its test mode would not meet a locked row, *medium* that
 a row would pass with little or no margin or for the wrong reason, *low* a budget or
@@ -191,3 +191,9 @@ bookkeeping error.
      - The tracking sinks take the current away with the cell, so a high node no longer
        drags the next to 0 V. The input common-mode range is in README's port table.
      - row startup_temp (tt at -20 C and 85 C); startup at the four corners.
+   * - C5
+     - Each node's whole common-mode loop, broken at its cells' sense gates, had 36 deg at fast
+       (node 3): the cells pass their input common mode on.
+     - high
+     - Replica 8 % wider, an offload on d.
+     - cmfb bench: pm_sense1 to pm_sense5 in cmfb_pm.

@@ -27,13 +27,14 @@ M1a   pmos  5.4   0.5  2  x1    inp   vc1   vc2
 M2a   pmos  5.4   0.5  2  x1    inn   vc2   vc2
 M1b   pmos  5.4   0.5  2  x2    inn   vc1   vc2
 M2b   pmos  5.4   0.5  2  x2    inp   vc2   vc2
-R1    pmos  1.35  0.5  2  y     inp   vc1   vc2
-R2    pmos  1.35  0.5  2  y     inn   vc2   vc2
-R3    pmos  1.35  0.5  2  y     inn   vc1   vc2
-R4    pmos  1.35  0.5  2  y     inp   vc2   vc2
-Ya    pmos  5     0.3  2  d     g1    y     y
-Yb    pmos  5     0.3  2  d     g2    y     y
+R1    pmos  1.46  0.5  2  y     inp   vc1   vc2
+R2    pmos  1.46  0.5  2  y     inn   vc2   vc2
+R3    pmos  1.46  0.5  2  y     inn   vc1   vc2
+R4    pmos  1.46  0.5  2  y     inp   vc2   vc2
+Ya    pmos  5.4   0.3  2  d     g1    y     y
+Yb    pmos  5.4   0.3  2  d     g2    y     y
 D     nmos  5     1    1  d     d     vss   vss
+DO    nmos  2     1    1  d     vbn   vss   vss
 Sa    nmos  4.5   1    1  x1    d     vss   vss
 Sb    nmos  4.5   1    1  x2    d     vss   vss
 Oa1   nmos  3     1    1  so3   d     vss   vss
@@ -99,7 +100,7 @@ GROUPS = {
     "mirror": ("nmos", None, ["T d MLa MSa1 Oa1 Sa D Sb Ob1 MSb1 MLb d T"]),
     "amp_a": ("nmos", None, ["T d MA1a MA2a MA2a MA1a d MTa NMa NOa NOa NMa T"]),
     "amp_b": ("nmos", None, ["T NMb NOb NOb NMb MTb d MA1b MA2b MA2b MA1b d T"]),
-    "singles": ("nmos", None, ["KX KL T KI"]),
+    "singles": ("nmos", None, ["KX KL T KI DO"]),
     "loads_a": ("pmos", "vdd", ["T d PA1a PA2a PO1a PO2a PO2a PO1a PA2a PA1a d"]),
     "loads_b": ("pmos", "vdd", ["d PA1b PA2b PO1b PO2b PO2b PO1b PA2b PA1b d T"]),
     "cell": ("pmos", "vc2", ["T d R3 R2 M1b M2b M2a M1a R1 R4 d T",

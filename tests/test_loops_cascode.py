@@ -67,7 +67,7 @@ def test_transconductor_side_b(tmp_path, shape):
 def test_side_b_width_against_the_schematic(tmp_path):
     cell = loops_cascode.netlist.read(CELL)[0]["transconductor"]
     assert [loops_cascode.side_b_width(cell, b.net, b.load) for b in loops_cascode.BREAKS[:3]] == \
-        pytest.approx([13e-6, 13e-6, 4e-6])
+        pytest.approx([13.4e-6, 13.4e-6, 4e-6])
     loops_cascode.check_side_b(CELL)
     path = shaped(tmp_path)
     loops_cascode.check_side_b(path)

@@ -1102,3 +1102,25 @@ common-mode transfer (its output common-mode current per volt of input common mo
   n2 -> n3 -> n2 and n4 -> n3 -> n4 are positive loops stronger than the neighbours' own. The
   bench broke only the shared path (cmk), which crosses over near 2 MHz with the local one
   closed, so it never saw this.
+- Attempts (scratch, schematic, sense3 at fast unless a line says otherwise):
+  1. Ideal cancellation in a bench copy (a controlled source returning 50, 75 and 100 % of the
+     transfer to the outputs): 57.8, 61.4 and 62.1 deg. The transfer, not the loop, was short.
+  2. X sinks 4.5 to 5.3 um: transfer -71.8 uS, unchanged; the trim sinks' current fell with
+     the change and they followed d less.
+  3. Sense devices in two halves that return their current to both outputs (a common-mode
+     conductance with no pole before it): 64.7 to 75.1 deg at the four corners, but every
+     whole-filter operating point then failed gmin and source stepping and fell back to
+     ngspice's transient op (40 to 70 s a point against 3 to 8 s). Dropped.
+  4. Local sinks moved from X to the outputs: 54.5 deg at node 2 and node 3's rest still
+     unstable (-51 deg); 3 and 4 um wide, 29 to 48 deg at a 19 to 22 MHz crossover. With a
+     replica 6 % wide they reached 49.4 deg extracted, but their drain conductance on the
+     outputs took 1.6 dB off the attenuation at 8.6 MHz (27.69 dB at tt, trim bench).
+  5. Replica 10 to 20 % wide with an offload sink on d: at 17 % the transfer changed sign at
+     tt and slow_hot (+10 to +54 uS), G_L's self-connection made node 5 regenerative (sense5
+     undecided at tt), and at slow node 5 failed from 10 % on.
+- Fix: the replica 8 % wide (1.46 um, its cascodes 5.4 um) with an offload sink of one vbn
+  reference on d (XDO, 2/1), so that the sinks keep a quarter-cell's standing current and take
+  more of each change; the local sinks stay at X. Transfer -44 / -29 / -51 uS (tt / slow_hot /
+  fast, schematic, 1 MHz). Bench, extracted: sense3 60.2 / 71.2 / 64.6 / 52.0 deg (tt / slow /
+  slow_hot / fast), node 3 the least at every corner; the remaining margin at fast is the local
+  path's own lag at its 10 MHz crossover (62 deg with an ideal full cancellation, schematic).
