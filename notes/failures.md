@@ -1124,3 +1124,16 @@ common-mode transfer (its output common-mode current per volt of input common mo
   fast, schematic, 1 MHz). Bench, extracted: sense3 60.2 / 71.2 / 64.6 / 52.0 deg (tt / slow /
   slow_hot / fast), node 3 the least at every corner; the remaining margin at fast is the local
   path's own lag at its 10 MHz crossover (62 deg with an ideal full cancellation, schematic).
+
+### Planted cascode fault: no catch in the whole filter's configuration
+- Symptom: the CI run of 0c7cf98 failed the faults check of signoff/solway.toml: with the
+  cascode loops' compensation MIMs on X, the gm bench gave 5.03 / 6.06 / 3.60 dB of peaking at
+  tt / slow_hot / fast, but at slow it stopped with "the cutoff falls as the code rises" (G 54.20
+  uS at code 25, 37.86 at code 26), which signoff counts as no catch.
+- Cause: that configuration's gm bench searches the trim code for G in a filter biased by
+  bias_gen, and the faulted cell oscillates; with the wider replica the target fell between codes
+  25 and 26 at slow, so the search reached a code where the oscillating cell's G is meaningless.
+- Fix: the fault is judged in signoff/transconductor.toml, on the same row (gm_peaking), whose
+  bench searches dVc for G directly: 4.98 / 8.53 / 6.09 / 3.62 dB (tt / slow / slow_hot / fast,
+  `signoff sim signoff/transconductor.toml gm` on a patched copy). A smaller compensation MIM
+  (3.5 um for 7 um) as the slip instead peaked only 0.33 to 0.80 dB.
