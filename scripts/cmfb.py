@@ -113,19 +113,11 @@ def sense_breaks(found):
 def check_sense(netlist_path, schematic=loops_cascode.copies.CELL):
     """Each side's sense gates must carry the schematic's gate width in the simulated cell too (every
     finger of an extracted device); else BenchError."""
+    gates = [Break(f"sense_{side}", "", side, pick) for side, pick in SENSE.items()]
     try:
-        simulated = netlist.read(netlist_path)[0].get("transconductor")
-        reference = netlist.read(schematic)[0].get("transconductor")
-    except netlist.NetlistError as error:
-        raise BenchError(f"netlist: {error}") from None
-    if simulated is None or reference is None:
-        raise BenchError("no subcircuit transconductor in the netlist or the schematic")
-    for side, pick in SENSE.items():
-        want = loops_cascode.side_b_width(reference, side, pick)
-        got = loops_cascode.side_b_width(simulated, side, pick)
-        if want <= 0 or abs(got - want) > 0.01 * want:
-            raise BenchError(f"sense gates on {side}: {got * 1e6:.3g} um in the simulated cell, "
-                             f"{want * 1e6:.3g} um in the schematic")
+        loops_cascode.check_side_b(netlist_path, schematic, gates)
+    except LoopError as error:
+        raise BenchError(str(error)) from None
 
 
 def power_up(bench):

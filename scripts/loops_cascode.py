@@ -79,9 +79,10 @@ def side_b_width(cell, net, pick):
     return total
 
 
-def check_side_b(netlist_path, schematic=copies.CELL):
-    """Each break must move the schematic's gate width to side B in the simulated cell too (all
-    the fingers of an extracted device); else LoopError."""
+def check_side_b(netlist_path, schematic=copies.CELL, breaks=None):
+    """Each break (this bench's own three unless breaks are given) must move the schematic's gate
+    width to side B in the simulated cell too (all the fingers of an extracted device); else
+    LoopError."""
     try:
         simulated = netlist.read(netlist_path)[0].get("transconductor")
         reference = netlist.read(schematic)[0].get("transconductor")
@@ -89,7 +90,7 @@ def check_side_b(netlist_path, schematic=copies.CELL):
         raise LoopError(f"netlist: {error}") from None
     if simulated is None or reference is None:
         raise LoopError("no subcircuit transconductor in the netlist or the schematic")
-    for brk in BREAKS[:3]:
+    for brk in BREAKS[:3] if breaks is None else breaks:
         want, got = side_b_width(reference, brk.net, brk.load), side_b_width(simulated, brk.net, brk.load)
         if want <= 0 or abs(got - want) > 0.01 * want:
             raise LoopError(f"break {brk.name}: side B holds {got * 1e6:.3g} um of gate in the simulated cell, "
