@@ -151,9 +151,9 @@ bookkeeping error.
      - cmfb_pm took the single-node breaks only, at code 16.
      - medium
      - The row takes the least over single and joint modes, at each corner's trimmed code.
-       The joint alternating-sign mode is the least; with the drawn cell's wiring on the
-       replica path it fell under 50 deg at fast, so the shared integrator's MIM went from
-       0.4 to 0.8 pF. Open outside CI: ff with wcs passives (code 25) stays under 50 deg.
+       Of the shared path's breaks the joint alternating-sign mode is the least; with the
+       drawn cell's wiring on the replica path it fell under 50 deg at fast, so the shared
+       integrator's MIM went from 0.4 to 0.8 pF. Outside CI it meets at the five crossings.
      - cmfb bench; `make crossings`.
    * - R18
      - The test-mode oscillation sits 4.8 % below fc: the cells' excess phase peaks the band

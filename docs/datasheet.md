@@ -15,9 +15,9 @@ resistor, so G tracks 1/R, and the trim scales that ratio by k(code).
 Every figure below names its source: **extracted** (the drawn transconductor extracted in all
 twelve instances, the other blocks' schematics), **schematic**, or **model** (the real-number
 model, model/solway_model.sv). Unless a line says otherwise, the run is `bash .ci/run` on a
-clean clone of commit 7c22b70 (2026-12-25, 07:54 to 08:42 UTC, 8 cores), which ran `signoff run
-signoff/solway.toml` and `signoff run signoff/transconductor.toml`; both ended in SIGNOFF PASS. A
-later CI run on commit b003373 gave every row's values equal.
+clean clone of commit ff63635 (2026-12-25 23:26 to 2026-12-26 00:22 UTC, 8 cores), which ran
+`signoff run signoff/solway.toml` and `signoff run signoff/transconductor.toml`; both ended in
+SIGNOFF PASS.
 
 ## Block diagram
 
@@ -39,7 +39,7 @@ later CI run on commit b003373 gave every row's values equal.
 | pin | direction | level or range | function |
 |---|---|---|---|
 | inp, inn | in | common mode 0.26 V, 300 mVpp differential for the THD figure | differential input, into G_in's gates through its mux |
-| outp, outn | out | common mode set by the PMOS followers | differential output into 2 pF a side; passband gain -8.27 dB at tt |
+| outp, outn | out | common mode set by the PMOS followers | differential output into 2 pF a side; passband gain -8.19 dB at tt, code 16 |
 | trim4..trim0 | in | 0 or vdd, static | trim code, trim4 the most significant; 16 is untrimmed |
 | tm_en | in | 0 or vdd | test enable: neg_gm on, and the counter's input |
 | tm_sw | in | 0 or vdd | test switches, from the counter's output: vcm on G_in, G_s and G32 |
@@ -67,25 +67,31 @@ Rows of the specification with the figure at each corner. The trim code is each 
 
 | row | limit | tt | slow | slow_hot | fast | source |
 |---|---|---|---|---|---|---|
-| -3 dB cutoff after trim, MHz | 4.085 to 4.515 | 4.261 | 4.242 | 4.330 | 4.228 | extracted |
-| attenuation at 8.6 MHz, dB | at least 27 | 29.33 | 29.64 | 29.22 | 29.17 | extracted |
-| THD, 300 mVpp at 1 MHz, % | at most 1.5 (stretch 0.5) | 0.437 | 0.553 | 0.701 | 0.527 | extracted |
-| gain at 1 MHz against nominal, mismatch, dB | -1 to 1 | | -0.47 to +0.35 | | | extracted |
-| untrimmed output offset, mismatch, mV | -40 to 40 | | -36.0 to +33.0 | | | extracted |
-| common-mode loop phase margin, least, deg | at least 50 | 73.8 | 90.1 | 78.9 | 60.4 | extracted |
-| test-mode start, us | at most 20 | 0.90 | 0.99 | 1.76 | 0.85 | extracted, with the counter |
-| code / (32 x fc) | 0.96 to 1.04 | 0.968 | 0.987 | 0.967 | 0.968 | extracted, with the counter |
-| supply power, normal mode, mW | at most 3.6 | 2.517 | | | | extracted |
-| selectivity 1 MHz over 16 MHz, transient, dB | at least 40 | 53.38 | 58.88 | 59.08 | 45.97 | extracted |
-| other loops' phase margin, least, deg | at least 50 | 61.7 | 58.4 | 62.7 | 62.3 | extracted |
+| -3 dB cutoff after trim, MHz | 4.085 to 4.515 | 4.254 | 4.225 | 4.317 | 4.222 | extracted |
+| attenuation at 8.6 MHz, dB | at least 27 | 29.50 | 30.16 | 29.43 | 29.31 | extracted |
+| THD, 300 mVpp at 1 MHz, % | at most 1.5 (stretch 0.5) | 0.434 | 0.558 | 0.708 | 0.511 | extracted |
+| gain at 1 MHz against nominal, mismatch, dB | -1 to 1 | | -0.76 to +0.26 | | | extracted |
+| untrimmed output offset, mismatch, mV | -40 to 40 | | -32.3 to +33.1 | | | extracted |
+| common-mode loop phase margin, least, deg | at least 50 | 60.2 | 71.2 | 64.6 | 52.0 | extracted |
+| test-mode start, us | at most 20 | 0.90 | 0.95 | 1.75 | 0.85 | extracted, with the counter |
+| code / (32 x fc) | 0.96 to 1.04 | 0.962 | 0.976 | 0.970 | 0.962 | extracted, with the counter |
+| supply power, normal mode, mW | at most 3.6 | 2.535 | | | | extracted |
+| selectivity 1 MHz over 16 MHz, transient, dB | at least 40 | 53.54 | 59.42 | 59.23 | 46.11 | extracted |
+| other loops' phase margin, least, deg | at least 50 | 61.6 | 58.3 | 62.7 | 62.2 | extracted |
 | transconductance peaking, dB | at most 1 | 0 | 0 | 0 | 0 | extracted |
-| power-up to operating point, us | at most 20 | 7.85 | 10.11 | 14.65 | 6.03 | extracted |
-| model cutoff against transistors, % | at most 3 | 0.38 | 0.86 | 0.75 | 0.35 | model and extracted |
-| output noise 0.1 to 4.3 MHz, uVrms | stretch, at most 150 | 438.2 | 330.7 | 404.7 | 460.2 | extracted, .noise |
-| cutoff at code 16 (untrimmed), MHz | reported | 4.369 | 3.568 | 3.626 | 5.323 | extracted |
+| power-up to operating point, us | at most 20 | 7.87 | 10.50 | 15.39 | 5.96 | extracted |
+| model cutoff against transistors, % | at most 3 | 0.41 | 1.04 | 0.87 | 0.32 | model and extracted |
+| output noise 0.1 to 4.3 MHz, uVrms | stretch, at most 150 | 437.9 | 334.2 | 403.0 | 460.1 | extracted, .noise |
+| cutoff at code 16 (untrimmed), MHz | reported | 4.361 | 3.553 | 3.612 | 5.315 | extracted |
 
-Noise and the stretch THD are missed (stretch rows gate nothing). Power-up at tt takes 7.25 us
-at -20 C and 9.12 us at 85 C (extracted).
+The common-mode margin is the least of twelve breaks of the five integrators' loops in the
+whole filter: each node's whole loop broken at the sense-pair gates of its cells (both halves
+driven alike, every other loop closed; node 3, between two neighbours, is the least at every
+corner), the shared path alone broken between cmo and cmi at each node, and the shared paths
+of all five broken together in the same and in alternating signs.
+
+Noise and the stretch THD are missed (stretch rows gate nothing). Power-up at tt takes 7.27 us
+at -20 C and 9.13 us at 85 C (extracted).
 
 ![response after trim](response.png)
 
@@ -100,7 +106,7 @@ extracted): k(0) 0.6955 / 0.6953 / 0.6956 / 0.6950 and k(31) 1.310 / 1.312 / 1.3
 | code | 0 | 4 | 8 | 12 | 15 | 16 | 20 | 24 | 28 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | k (design) | 0.695 | 0.761 | 0.834 | 0.913 | 0.978 | 1.000 | 1.075 | 1.155 | 1.241 | 1.310 |
-| fc at tt, MHz (model) | 2.953 | 3.261 | 3.599 | 3.972 | 4.277 | 4.383 | 4.739 | 5.123 | 5.537 | 5.871 |
+| fc at tt, MHz (model) | 2.952 | 3.258 | 3.596 | 3.968 | 4.271 | 4.377 | 4.731 | 5.114 | 5.527 | 5.859 |
 
 The fc line is `make records` on the parameters of tt at code 15 (model/solway_model_tt.params),
 the other codes scaling G by k only.
@@ -118,22 +124,22 @@ Procedure for a tester:
 
 1. Hold rst_n high, clk_ref at 8 MHz, trim at the code to try, the input at its common mode.
 2. Raise tm_en. Wait for valid (53.25 us after tm_en, at most 60 us).
-3. Read code. The cutoff is fc = code / (32 x r) MHz with r = 0.97 (0.967 to 0.987 on
+3. Read code. The cutoff is fc = code / (32 x r) MHz with r = 0.97 (0.962 to 0.976 on
    transistors at the four corners, extracted). One count is 0.7 % of fc.
 4. Lower tm_en; valid and code clear within two clk_ref cycles. Repeat with the next code and
    keep the code whose fc lies nearest 4.3 MHz.
 
 A dead oscillator reads code 0 with valid high; a code of 4095 means osc ran above 128 MHz.
-Over the trim range the model's ratio falls from 0.984 at code 0 to 0.958 at code 31 (make
+Over the trim range the model's ratio falls from 0.985 at code 0 to 0.955 at code 31 (make
 records, tt parameters), because the cells' excess delay is a larger phase at a higher fc:
 fit r against the code where the whole range is used.
 
 | corner (trimmed code) | fc, MHz (extracted) | osc, MHz | code | ratio |
 |---|---|---|---|---|
-| tt (15) | 4.261 | 4.137 | 132 | 0.968 |
-| slow (25) | 4.242 | 4.185 | 134 | 0.987 |
-| slow_hot (25) | 4.330 | 4.190 | 134 | 0.967 |
-| fast (7) | 4.228 | 4.090 | 131 | 0.968 |
+| tt (15) | 4.254 | 4.124 | 131 | 0.962 |
+| slow (25) | 4.225 | 4.141 | 132 | 0.976 |
+| slow_hot (25) | 4.317 | 4.174 | 134 | 0.970 |
+| fast (7) | 4.222 | 4.078 | 130 | 0.962 |
 
 ![code against fc](code_fc.png)
 
@@ -144,9 +150,9 @@ term only; `make records`):
 
 | input, mVpp differential | 100 | 200 | 300 | 450 | 600 | 800 | 1000 | 1200 |
 |---|---|---|---|---|---|---|---|---|
-| THD, % | 0.044 | 0.177 | 0.400 | 0.911 | 1.65 | 3.02 | 4.93 | 7.56 |
+| THD, % | 0.044 | 0.177 | 0.399 | 0.908 | 1.64 | 3.01 | 4.91 | 7.54 |
 
-At 300 mVpp the transistors give 0.437 % at tt (extracted), the model 0.400 %. Above about
+At 300 mVpp the transistors give 0.434 % at tt (extracted), the model 0.399 %. Above about
 600 mVpp the cubic term no longer describes the cell, so the model's figures there are an
 estimate.
 
@@ -155,11 +161,11 @@ estimate.
 ## Power by block
 
 Power bench at tt, code 16, normal mode, mean over 1 to 3 us of a transient (extracted):
-2.517 mW in all.
+2.535 mW in all.
 
 | block | current, uA |
 |---|---|
-| twelve transconductors (eleven and the replica) | 1755.9 |
+| twelve transconductors (eleven and the replica) | 1770.6 |
 | out_buffer | 297.7 |
 | test_comparator | 12.8 |
 | neg_gm (off in normal mode) | 0.0002 |
@@ -169,7 +175,7 @@ Power bench at tt, code 16, normal mode, mean over 1 to 3 us of a transient (ext
 
 | part | area |
 |---|---|
-| transconductor, drawn (layout/transconductor.py) | 68.66 x 51.70 um = 3550 um2, twelve instances 42,600 um2 |
+| transconductor, drawn (layout/transconductor.py) | 70.74 x 51.70 um = 3657 um2, twelve instances 43,900 um2 |
 | the five nodes' MIM halves (top/solway_core.spice) | 5,735 um2 of MIM |
 | tm_counter, routed (flow/) | 216 cells, 3,654 um2 of cells, in a 141 um square die of the stock flow |
 | bias_gen, muxes, neg_gm, comparator, buffer | not drawn |
@@ -187,10 +193,10 @@ the trimmed code (extracted transconductor, on rails loaded by as many cells as 
 
 | parameter | tt | slow | slow_hot | fast |
 |---|---|---|---|---|
-| G, uS | 51.53 | 56.43 | 56.05 | 46.82 |
-| excess phase at 4.3 MHz, deg | 1.12 | 0.60 | 1.83 | 1.08 |
-| output conductance, uS | 2.08 | 1.43 | 2.07 | 2.35 |
-| cubic term, uA/V3 | 36.7 | 53.9 | 44.9 | 28.6 |
-| C1 / C2 / C3, fF | 1254 / 3102 / 3812 | 1356 / 3383 / 4163 | 1344 / 3387 / 4167 | 1157 / 2812 / 3451 |
+| G, uS | 51.44 | 56.09 | 55.94 | 46.74 |
+| excess phase at 4.3 MHz, deg | 1.10 | 0.55 | 1.80 | 1.04 |
+| output conductance, uS | 2.00 | 1.13 | 1.97 | 2.29 |
+| cubic term, uA/V3 | 36.6 | 53.7 | 44.8 | 28.4 |
+| C1 / C2 / C3, fF | 1256 / 3104 / 3813 | 1358 / 3385 / 4165 | 1346 / 3389 / 4169 | 1159 / 2813 / 3453 |
 | buffer gain; pole, MHz | 0.969; 94.4 | 0.960; 81.4 | 0.964; 67.8 | 0.973; 110.2 |
-| model cutoff, MHz (against the transistors') | 4.277 (4.261) | 4.279 (4.242) | 4.362 (4.330) | 4.243 (4.228) |
+| model cutoff, MHz (against the transistors') | 4.271 (4.254) | 4.269 (4.225) | 4.355 (4.317) | 4.235 (4.222) |

@@ -952,7 +952,10 @@ ngspice 45 and the kit's models at the corner named.
 - Cause: the mode crosses over at 5-6 MHz, where the replica path's lag behind the cell's own
   common-mode path leaves a high-pass common-mode transfer from each node to the next; it is
   largest with fast devices and a high trim code.
-- Not mended yet: listed in signoff/pending (cmfb_crossings).
+- Fix: the wider replica of "Inner nodes' common-mode loops under 50 deg" below; on the drawn
+  cell the least margin at the five crossings is then 50.99 deg (ff with wcs passives, node 3's
+  whole loop) and the alternating mode 76.1 deg or more (`signoff sim
+  crossings/solway_crossings.toml cmfb`, cell of c3948e6).
 
 ### Per-block currents of the power bench read half on the Magic-shaped cell
 - Symptom: with the vdd devices found by nets and a sign taken from the written order of drain
