@@ -63,26 +63,30 @@ SIGNOFF PASS.
 ## Electrical characteristics
 
 Rows of the specification with the figure at each corner. The trim code is each corner's own
-(15, 25, 25 and 7). Mismatch rows give the least and greatest of 30 samples at slow.
+(15, 25, 25 and 7) except where the code column says otherwise: the mismatch, power,
+selectivity, power-up and noise rows are at code 16, the untrimmed cutoff of the last row
+(3.6 MHz at slow, 5.3 MHz at fast), and the transconductance peaking and the regulated-cascode
+loops at the gm bench's code, whose G lies nearest 50 uS scaled with the corner's MIM (15, 25,
+26 and 8). Mismatch rows give the least and greatest of 30 samples at slow.
 
-| row | limit | tt | slow | slow_hot | fast | source |
-|---|---|---|---|---|---|---|
-| -3 dB cutoff after trim, MHz | 4.085 to 4.515 | 4.254 | 4.225 | 4.317 | 4.222 | extracted |
-| attenuation at 8.6 MHz, dB | at least 27 | 29.50 | 30.16 | 29.43 | 29.31 | extracted |
-| THD, 300 mVpp at 1 MHz, % | at most 1.5 (stretch 0.5) | 0.434 | 0.558 | 0.708 | 0.511 | extracted |
-| gain at 1 MHz against nominal, mismatch, dB | -1 to 1 | | -0.76 to +0.26 | | | extracted |
-| untrimmed output offset, mismatch, mV | -40 to 40 | | -32.3 to +33.1 | | | extracted |
-| common-mode loop phase margin, least, deg | at least 50 | 60.2 | 71.2 | 64.6 | 52.0 | extracted |
-| test-mode start, us | at most 20 | 0.90 | 0.95 | 1.75 | 0.85 | extracted, with the counter |
-| code / (32 x fc) | 0.96 to 1.04 | 0.962 | 0.976 | 0.970 | 0.962 | extracted, with the counter |
-| supply power, normal mode, mW | at most 3.6 | 2.535 | | | | extracted |
-| selectivity 1 MHz over 16 MHz, transient, dB | at least 40 | 53.54 | 59.42 | 59.23 | 46.11 | extracted |
-| other loops' phase margin, least, deg | at least 50 | 61.6 | 58.3 | 62.7 | 62.2 | extracted |
-| transconductance peaking, dB | at most 1 | 0 | 0 | 0 | 0 | extracted |
-| power-up to operating point, us | at most 20 | 7.87 | 10.50 | 15.39 | 5.96 | extracted |
-| model cutoff against transistors, % | at most 3 | 0.41 | 1.04 | 0.87 | 0.32 | model and extracted |
-| output noise 0.1 to 4.3 MHz, uVrms | stretch, at most 150 | 437.9 | 334.2 | 403.0 | 460.1 | extracted, .noise |
-| cutoff at code 16 (untrimmed), MHz | reported | 4.361 | 3.553 | 3.612 | 5.315 | extracted |
+| row | limit | code | tt | slow | slow_hot | fast | source |
+|---|---|---|---|---|---|---|---|
+| -3 dB cutoff after trim, MHz | 4.085 to 4.515 | own | 4.254 | 4.225 | 4.317 | 4.222 | extracted |
+| attenuation at 8.6 MHz, dB | at least 27 | own | 29.50 | 30.16 | 29.43 | 29.31 | extracted |
+| THD, 300 mVpp at 1 MHz, % | at most 1.5 (stretch 0.5) | own | 0.434 | 0.558 | 0.708 | 0.511 | extracted |
+| gain at 1 MHz against nominal, mismatch, dB | -1 to 1 | 16 | | -0.76 to +0.26 | | | extracted |
+| untrimmed output offset, mismatch, mV | -40 to 40 | 16 | | -32.3 to +33.1 | | | extracted |
+| common-mode loop phase margin, least, deg | at least 50 | own | 60.2 | 71.2 | 64.6 | 52.0 | extracted |
+| test-mode start, us | at most 20 | own | 0.90 | 0.95 | 1.75 | 0.85 | extracted, with the counter |
+| code / (32 x fc) | 0.96 to 1.04 | own | 0.962 | 0.976 | 0.970 | 0.962 | extracted, with the counter |
+| supply power, normal mode, mW | at most 3.6 | 16 | 2.535 | | | | extracted |
+| selectivity 1 MHz over 16 MHz, transient, dB | at least 40 | 16 | 53.54 | 59.42 | 59.23 | 46.11 | extracted |
+| other loops' phase margin, least, deg | at least 50 | gm's (cascodes); 0 and 31 (bias) | 61.6 | 58.3 | 62.7 | 62.2 | extracted |
+| transconductance peaking, dB | at most 1 | gm's | 0 | 0 | 0 | 0 | extracted |
+| power-up to operating point, us | at most 20 | 16 | 7.87 | 10.50 | 15.39 | 5.96 | extracted |
+| model cutoff against transistors, % | at most 3 | own | 0.41 | 1.04 | 0.87 | 0.32 | model and extracted |
+| output noise 0.1 to 4.3 MHz at code 16, uVrms | stretch, at most 150 | 16 | 437.9 | 334.2 | 403.0 | 460.1 | extracted, .noise |
+| cutoff at code 16 (untrimmed), MHz | reported | 16 | 4.361 | 3.553 | 3.612 | 5.315 | extracted |
 
 The common-mode margin is the least of twelve breaks of the five integrators' loops in the
 whole filter: each node's whole loop broken at the sense-pair gates of its cells (both halves
