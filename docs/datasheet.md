@@ -90,8 +90,8 @@ loops at the gm bench's code, whose G lies nearest 50 uS scaled with the corner'
 
 The common-mode margin is the least of twelve breaks of the five integrators' loops in the
 whole filter: each node's whole loop broken at the sense-pair gates of its cells (both halves
-driven alike, every other loop closed; node 3, between two neighbours, is the least at every
-corner), the shared path alone broken between cmo and cmi at each node, and the shared paths
+driven alike, every other loop closed; the inner nodes, each between two neighbours, are the
+least: node 3, and at slow node 2 by 0.01 deg), the shared path alone broken between cmo and cmi at each node, and the shared paths
 of all five broken together in the same and in alternating signs.
 
 Noise and the stretch THD are missed (stretch rows gate nothing). Power-up at tt takes 7.27 us

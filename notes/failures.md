@@ -1125,8 +1125,9 @@ common-mode transfer (its output common-mode current per volt of input common mo
   reference on d (XDO, 2/1), so that the sinks keep a quarter-cell's standing current and take
   more of each change; the local sinks stay at X. Transfer -44 / -29 / -51 uS (tt / slow_hot /
   fast, schematic, 1 MHz). Bench, extracted: sense3 60.2 / 71.2 / 64.6 / 52.0 deg (tt / slow /
-  slow_hot / fast), node 3 the least at every corner; the remaining margin at fast is the local
-  path's own lag at its 10 MHz crossover (62 deg with an ideal full cancellation, schematic).
+  slow_hot / fast), the least but at slow, where sense2 lies 0.01 deg under; what is left at fast
+  is the local path's own lag at its 10 MHz crossover (62 deg with an ideal full cancellation,
+  schematic).
 
 ### Planted cascode fault: no catch in the whole filter's configuration
 - Symptom: the CI run of 0c7cf98 failed the faults check of signoff/solway.toml: with the
